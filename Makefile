@@ -1,0 +1,25 @@
+# Arrevo build, tests and testbench runs
+
+PYTHON ?= python3
+CONFIG := signoff/arrevo.toml
+
+.PHONY: all test test-tools function signoff clean
+
+all: build/sequencer.vvp
+
+include rtl/rtl.mk
+
+test: test-tools test-rtl
+
+test-tools:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole filter woken by its sequencer, typical corner
+function: all
+	signoff sim $(CONFIG) function --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,39 @@
+Arrevo power-down current with the sequencer asleep
+.include ../netlist/arrevo_filter.spice
+.include fixture.spice
+.param vdd=1.8
+
+vrail rail 0 {vdd}
+vpin rail vddpin 0
+vref refrail 0 {vdd}
+xref refrail iref bench_iref
+vcm vcmsrc 0 0.9
+rcm vcmsrc vcm 1k
+
+* clock running, wake low
+xclk clk bench_clock
+vwake wakesrc 0 0
+rwake wakesrc wake 1k
+vrst rstsrc 0 {vdd}
+rrst rstsrc rst_n 1k
+xseq rail clk wake rst_n en pre ready bench_sequencer
+
+vip sp 0 0.9
+vin sn 0 0.9
+rip sp inp 5k
+rin sn inn 5k
+
+xdut vddpin 0 inp inn outp outn vcm iref en pre arrevo_filter
+
+cadcp outp 0 1p
+cadcn outn 0 1p
+
+* macro vdd pin only; the kit inverters are on the rail ahead of vpin
+.control
+save i(vpin)
+tran 5n 20u 0 20n
+meas tran i_avg avg i(vpin) from=10u to=20u
+let i_vdd_na = i_avg*1e9
+print i_vdd_na
+.endc
+.end

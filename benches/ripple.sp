@@ -1,0 +1,40 @@
+Arrevo supply ripple to differential output
+.include ../netlist/arrevo_filter.spice
+.include fixture.spice
+.param vdd=1.8 ripple_hz=200k
+
+* 20 mVpp sawtooth on the rail, converter output resistance 0.5 Ohm
+vrail railsrc 0 pulse({vdd-0.01} {vdd+0.01} 0 {0.98/ripple_hz} {0.02/ripple_hz-1p} 1p {1/ripple_hz})
+rrail railsrc rail 0.5
+vref refrail 0 {vdd}
+xref refrail iref bench_iref
+vcm vcmsrc 0 0.9
+rcm vcmsrc vcm 1k
+
+vhi hi 0 {vdd}
+xen rail hi en bench_buffer
+xpre rail 0 pre bench_buffer
+
+* inputs quiet at common mode
+vip sp 0 0.9
+vin sn 0 0.9
+rip sp inp 5k
+rin sn inn 5k
+
+xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+
+cadcp outp 0 1p
+cadcn outn 0 1p
+
+* 10 us window: 2 periods at 200 kHz, 28 at 2.8 MHz
+.control
+save v(outp) v(outn) v(rail)
+tran 2n 20u 0 5n
+meas tran rail_pp pp v(rail) from=10u to=20u
+let differential = v(outp) - v(outn)
+meas tran out_pp pp differential from=10u to=20u
+let rejection_db = 20*log10(rail_pp/out_pp)
+let out_ripple_uv = out_pp*1e6
+print rejection_db out_ripple_uv
+.endc
+.end

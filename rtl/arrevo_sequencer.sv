@@ -1,0 +1,60 @@
+// Wake-up sequencer for the Arrevo filter, clocked by the 8 MHz chip clock.
+// A rising wake passes two synchroniser flip-flops and then asserts bias_en while precharge
+// still holds every integrator node at vcm. Precharge is released 16 cycles later and ready
+// rises after another 40, so ready comes on the 58th clock edge after wake (7.25 us).
+// A low wake clears every flip-flop asynchronously, as rst_n does, so the filter reaches sleep
+// even when the clock stops together with wake, and a wake that drops mid-sequence starts over.
+
+`timescale 1ns / 1ps
+
+module arrevo_sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake,
+    output logic bias_en,
+    output logic precharge,
+    output logic ready
+);
+
+  localparam int PrechargeCycles = 16;
+  localparam int SettleCycles = 40;
+  localparam int ReadyCount = PrechargeCycles + SettleCycles;
+
+  logic       clear_n;
+  logic       wake_meta;
+  logic [5:0] count;
+
+  // Sleep is entered without a clock edge. The release of clear_n is asynchronous to clk, but only
+  // wake_meta can change on the edge that follows it, because every other flip-flop holds its
+  // value until bias_en rises.
+  assign clear_n = rst_n & wake;
+
+  // Wake synchroniser, second stage is bias_en
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      wake_meta <= 1'b0;
+      bias_en   <= 1'b0;
+    end else begin
+      wake_meta <= 1'b1;
+      bias_en   <= wake_meta;
+    end
+  end
+
+  // Cycles since bias_en
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) count <= '0;
+    else if (bias_en && !ready) count <= count + 6'd1;
+  end
+
+  // Precharge release and ready
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      precharge <= 1'b1;
+      ready     <= 1'b0;
+    end else begin
+      if (count == 6'(PrechargeCycles - 1)) precharge <= 1'b0;
+      if (count == 6'(ReadyCount - 1)) ready <= 1'b1;
+    end
+  end
+
+endmodule

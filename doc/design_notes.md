@@ -1,0 +1,23 @@
+# Arrevo design notes
+
+Each entry is a failure met while building Arrevo, with its cause and the fix.
+
+## Testbenches
+
+**A deck with both dot analyses and a control block ran twice.** In batch mode ngspice ran the control block and then the dot analyses again, and the second run's parameter measures failed. Every testbench now runs its analyses and measures from the control block only.
+
+**Measures on `v(outp,outn)` failed in the control block.** That form is only known to dot commands. The testbenches build the differential signal with `let` first and measure the vector.
+
+**The supply sawtooth was a step.** `pulse()` with a zero pulse width and rise plus fall equal to the period held the top through the fall time and dropped 20 mV at the period boundary. The fall is now `0.02/ripple_hz - 1p` with a 1 ps pulse width, which gives the intended 2% linear reset.
+
+## Sequencer
+
+**Icarus flagged known outputs as unknown.** `$isunknown` on a concatenation returned 1 for known bits in Icarus 13. The testbench uses the reduction-XOR test `(^{...}) === 1'bx` instead.
+
+**bias_en never rose in the first co-simulation.** d_cosim maps the first port of a bracket to the vector's MSB, and the ports were listed clock first. They are now listed in the wrapper's concatenation order, wake first.
+
+## Bias block
+
+**Output currents rang in the scratch testbench.** With trapezoidal integration the currents through the series ammeters alternated by about 0.5 uA between samples. The scratch testbench was switched to Gear integration.
+
+**Ripple reached 2.3% of the output current at 2.8 MHz.** Displacement current through the output drains flowed during the sawtooth's 7 ns reset. The PMOS top devices were shortened to 20/1, which halves their drain area on the nwell, and both gate-line decaps were enlarged to 20 x 20 um. That brought it to 1.6% raw and 0.4% after a section's decoupled diode, at the cost of about 0.2 us of start-up.
