@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/arrevo.toml
 
-.PHONY: all test test-tools function signoff clean
+.PHONY: all setup test test-tools function signoff clean
 
 all: build/sequencer.vvp
 
@@ -11,7 +11,11 @@ include rtl/rtl.mk
 
 test: test-tools test-rtl
 
-test-tools:
+# Python packages that the measurement scripts and their tests import
+setup:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+test-tools: setup
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole filter woken by its sequencer, typical corner

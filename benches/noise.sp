@@ -28,9 +28,10 @@ cadcp outp 0 1p
 cadcn outn 0 1p
 
 .control
-noise v(outp,outn) vip dec 40 10k 1meg
+noise v(outp,outn) vip dec 40 10k 1meg 1
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+print all > noise_parts.txt
 .endc
 .end

@@ -43,7 +43,7 @@ fixed in the plan before the circuits were drawn, and no limit was eased.
      - serious
      - A low wake clears the sequencer asynchronously. Only the rising wake is synchronised.
      - the sequencer's Icarus test (clock stopped one cycle after wake falls)
-   * - fast_hot, 1.99 V rail, d_cosim bridges high at a fixed 1.8 V: each kit inverter leaks 140 to 270 nA
+   * - fast_hot, 1.98 V rail, d_cosim bridges high at a fixed 1.8 V: the kit inverters that drive en and pre are left partly on. The plan estimated 140 to 270 nA for each inverter, and a run of the sequencer with six kit inverters at fast_hot gave 5.8 nA for all six, against 0.35 nA with the bridges at vdd
      - moderate
      - The bridges switch between 0 and the corner's vdd.
      - row powerdown_current, with the sequencer asleep
