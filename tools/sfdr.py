@@ -34,14 +34,8 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, required=True, metavar="HZ")
     parser.add_argument("--periods", type=int, required=True, metavar="N")
     arguments = parser.parse_args(argv)
-    try:
-        path = arguments.file or spectrum.default_path("sfdr_wave.txt")
-        figures = measure(path, arguments.tone, arguments.periods)
-    except spectrum.WaveformError as error:
-        print(f"sfdr.py: error: {error}", file=sys.stderr)
-        return 1
-    spectrum.report(figures)
-    return 0
+    return spectrum.run(parser.prog, arguments.file, "sfdr_wave.txt",
+                        lambda path: measure(path, arguments.tone, arguments.periods))
 
 
 if __name__ == "__main__":

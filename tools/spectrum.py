@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -143,3 +144,14 @@ def decibels(ratio):
 def report(figures):
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
+
+
+def run(prog, path, default_name, measure):
+    """Print the figures that measure(path) gives, or one error line and exit code 1 for a bad waveform."""
+    try:
+        figures = measure(path or default_path(default_name))
+    except WaveformError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0

@@ -30,14 +30,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, required=True, metavar="N",
                         help="window length in periods of the pass tone")
     arguments = parser.parse_args(argv)
-    try:
-        path = arguments.file or spectrum.default_path("function_wave.txt")
-        figures = measure(path, arguments.pass_hz, arguments.stop_hz, arguments.periods)
-    except spectrum.WaveformError as error:
-        print(f"tones.py: error: {error}", file=sys.stderr)
-        return 1
-    spectrum.report(figures)
-    return 0
+    return spectrum.run(parser.prog, arguments.file, "function_wave.txt",
+                        lambda path: measure(path, arguments.pass_hz, arguments.stop_hz, arguments.periods))
 
 
 if __name__ == "__main__":

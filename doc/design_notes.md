@@ -20,7 +20,7 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **Output currents rang in the scratch testbench.** With trapezoidal integration the currents through the series ammeters alternated by about 0.5 uA between samples. The scratch testbench was switched to Gear integration.
 
-**Ripple reached 2.3% of the output current at 2.8 MHz.** Displacement current through the output drains flowed during the sawtooth's 7 ns reset. The PMOS top devices were shortened to 20/1, which halves their drain area on the nwell, and both gate-line decaps were enlarged to 20 x 20 um. That brought it to 1.6% raw and 0.4% after a section's decoupled diode, at the cost of about 0.2 us of start-up.
+**Ripple reached 2.3% of the output current at 2.8 MHz.** Displacement current through the output drains flowed during the sawtooth's 7 ns reset. The PMOS top devices were shortened to 20/1, which halves their drain area on the nwell, and both gate-line decaps were enlarged to 20 x 20 um. In the bias block's own scratch testbench (schematic) that brought it to 1.6% raw and 0.4% after a decoupled load diode, at the cost of about 0.2 us of start-up.
 
 ## Integrator section
 
