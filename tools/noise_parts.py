@@ -65,7 +65,8 @@ def group_of(element):
 def largest(values, count):
     powers = {}
     for element, rms in element_totals(values).items():
-        powers[group_of(element)] = powers.get(group_of(element), 0.0) + rms * rms
+        group = group_of(element)
+        powers[group] = powers.get(group, 0.0) + rms * rms
     total = values[TOTAL] ** 2
     ranked = sorted(powers.items(), key=lambda item: item[1], reverse=True)[:count]
     return [(group, math.sqrt(power), power / total) for group, power in ranked]
