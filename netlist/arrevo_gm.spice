@@ -68,7 +68,5 @@ XMcmfbn3 ln cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=
 XMcasp outp pcas lp vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide for a small source-gate drop at ss
 XMcasn outn pcas ln vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMcasp
 
-Cw_sp sp vss 5f $ wire load estimate
-Cw_sn sn vss 5f $ wire load estimate
 
 .ends arrevo_gm

@@ -65,11 +65,5 @@ XMdecn vss ibn vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=2
 XMdecp vdd ibp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap, about 0.8 pF
 XMdecc vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap, about 0.8 pF
 
-Cw_outp outp vss 20f $ wire load estimate
-Cw_outn outn vss 20f $ wire load estimate
-Cw_ibn ibn vss 10f $ wire load estimate
-Cw_ibp ibp vss 10f $ wire load estimate
-Cw_pcas pcas vss 5f $ wire load estimate
-Cw_cmfb cmfb vss 5f $ wire load estimate
 
 .ends arrevo_section
