@@ -1,11 +1,17 @@
 # Arrevo build, tests and testbench runs
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/arrevo.toml
 
 .PHONY: all setup test test-tools function signoff clean
 
-all: build/sequencer.vvp
+all: build/sequencer.vvp build/gds/arrevo_section.gds
+
+# drawn integrator section
+build/gds/arrevo_section.gds: layout/arrevo_section.py layout/devices.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/arrevo_section.py $@
 
 include rtl/rtl.mk
 

@@ -1,0 +1,544 @@
+"""Arrevo integrator section, drawn from the kit's layers: python arrevo_section.py OUT.gds"""
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices  # noqa: E402
+
+# device sizes, as in the schematic (W and L in um, units in parallel)
+PAIR_W, PAIR_L, PAIR_FINGERS = 24, 1, 4
+TAIL_W, TAIL_L, TAIL_UNITS = 1.5, 10, 12
+RES_W, RES_L, RES_SEGMENTS = 2.85, 129.35, 4
+LOAD_W, LOAD_L, LOAD_UNITS, LOAD_CMFB_UNITS = 2.4, 8, 9, 3
+CAS_W, CAS_L, CAS_FINGERS = 48, 1, 8
+
+SENSE_W, SENSE_L, SENSE_FINGERS = 8, 1, 4
+CMFB_TAIL_UNITS = 8
+CMFB_LOAD_UNITS = 8
+CMFB_CAS_W, CMFB_CAS_L, CMFB_CAS_FINGERS = 32, 1, 8
+
+MIM_SIZE, MIM_UNITS = 29, 6
+
+NDIODE_W, NDIODE_L, NDIODE_UNITS = 1.5, 10, 5
+NREP_W, NREP_L, NREP_FINGERS = 10, 1, 2
+PDIODE_W, PDIODE_L, PDIODE_UNITS = 2.4, 8, 5
+PREP_W, PREP_L, PREP_FINGERS = 20, 1, 4
+SINK_W, SINK_L, SINK_UNITS = 1.5, 10, 9
+PCAS_W, PCAS_L, PCAS_UNITS = 2.4, 8, 4
+ENP_W, ENN_W, EN_L = 1, 0.5, 0.15
+CLAMP_W, CLAMP_L = 1, 0.15
+DECAP_W, DECAP_L = 10, 10
+
+INV_W, INV_L = 1, 1
+SWITCH_N_W, SWITCH_N_L = 2, 0.15
+SWITCH_P_W, SWITCH_P_L = 4, 0.35
+
+# drawing grid
+BUS_WIDTH, BUS_PITCH = 0.4, 0.9
+TRUNK_WIDTH, TRUNK_PITCH = 0.6, 1.4
+CLEAR = 0.6
+SEGMENT_GAP = 0.8
+ROW_GAP = 1.0
+BLOCK_GAP = 3.0
+CHANNEL_GAP = 3.0
+RES_GAP = 1.0
+MIM_GAP, LINE_WIDTH, STUB_WIDTH = 3.0, 1.0, 2.0
+MIM_PATTERN = ["pnnp", "nppn", "pnnp"]
+
+PORTS = "vdd vss inap inan inbp inbn outp outn senp senn vcm ibn ibp en pre".split()
+PROBES = ["pcas", "cmfb"]
+RAIL = {"p": "vss", "n": "vdd"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("arrevo_section")
+
+
+def layer(name):
+    return devices.layer(layout, name)
+
+
+class Block:
+    """Shapes of one device group in its own coordinates, moved into place at the end."""
+
+    def __init__(self, ring=None, reach="full"):
+        self.ring, self.reach = ring, reach
+        self.cells, self.wires, self.vias, self.buses = [], [], [], []
+        self.box = db.DBox()
+
+    def place(self, cell, pins, vector):
+        self.cells.append((cell, db.DCplxTrans(vector)))
+        self.box += pins["bbox"].moved(vector)
+        return {name: boxes.moved(vector) if name == "bbox" else [(metal, box.moved(vector)) for metal, box in boxes]
+                for name, boxes in pins.items()}
+
+    def wire(self, metal, box):
+        self.wires.append((metal, box))
+
+    def via(self, bottom, upper, box):
+        self.vias.append((bottom, upper, box))
+
+    def bus(self, net, box):
+        self.buses.append([net, box])
+        return box
+
+    def add(self, other, vector):
+        self.cells += [(cell, db.DCplxTrans(vector) * trans) for cell, trans in other.cells]
+        self.wires += [(metal, box.moved(vector)) for metal, box in other.wires]
+        self.vias += [(bottom, upper, box.moved(vector)) for bottom, upper, box in other.vias]
+        self.buses += [[net, box.moved(vector)] for net, box in other.buses]
+        self.box += other.box.moved(vector)
+
+
+# device cells, drawn once for each size
+
+made = {}
+
+
+def device(kind, w, l, nf, gate):
+    key = (kind, w, l, nf, gate)
+    if key not in made:
+        made[key] = devices.mos(layout, kind, w, l, nf, gate=gate)
+    return made[key]
+
+
+def segment(kind, w, l, strips, gates, gate="top"):
+    return {"kind": kind, "w": w, "l": l, "strips": strips, "gates": gates, "gate": gate}
+
+
+def fingers(rail, units):
+    """Cut units [(gate, drain)] into diffusions that share their rail strips: [(strips, gates)]."""
+    pieces, strips, gates = [], [rail], []
+    for gate, drain in units:
+        if strips[-1] != rail and strips[-1] != drain:
+            pieces.append((strips, gates))
+            strips, gates = [rail], []
+        gates.append(gate)
+        strips.append(drain if strips[-1] == rail else rail)
+    pieces.append((strips, gates))
+    return pieces
+
+
+def spread(count, chosen):
+    """Indices of chosen items spread evenly over count."""
+    return {int((index + 0.5) * count / chosen) for index in range(chosen)}
+
+
+def interleave(groups, rows):
+    """Rows of units [(gate, drain)]: pairs of fingers around one drain strip in ABBA order, each row
+    turned whichever way keeps the drains' centroids closest together."""
+    pairs = {drain: [gates[i:i + 2] for i in range(0, len(gates), 2)] for drain, gates in groups.items()}
+    order, sequence, turn = list(groups), [], 0
+    while any(pairs.values()):
+        for drain in order if turn % 2 == 0 else order[::-1]:
+            if pairs[drain]:
+                sequence.append([(gate, drain) for gate in pairs[drain].pop(0)])
+        turn += 1
+    size = -(-len(sequence) // rows)
+    chosen, sums = [], {drain: 0 for drain in groups}
+
+    def spread_of(chunk):
+        trial = dict(sums)
+        for place, pair in enumerate(chunk):
+            trial[pair[0][1]] += place
+        return max(trial.values()) - min(trial.values()), trial
+
+    for start in range(0, len(sequence), size):
+        chunk = sequence[start:start + size]
+        chunk = min((chunk, chunk[::-1]), key=lambda option: spread_of(option)[0])
+        sums = spread_of(chunk)[1]
+        chosen.append([unit for pair in chunk for unit in pair])
+    return chosen
+
+
+def unit_row(kind, w, l, rail, units):
+    """One row of equal units on a supply rail, with a dummy finger at each end."""
+    ends = [(rail, rail)]
+    return [segment(kind, w, l, strips, gates) for strips, gates in fingers(rail, ends + units + ends)]
+
+
+def dummy(kind, w, l, tie, nf=1):
+    return segment(kind, w, l, [tie] * (nf + 1), [tie] * nf)
+
+
+def alternating(source, drain, nf):
+    return [source if index % 2 == 0 else drain for index in range(nf + 1)]
+
+
+def common_drain(drain, first, second, count):
+    """Strips of two devices of count fingers each that share their drain, in ABBA order."""
+    strips = []
+    for index in range(count + 1):
+        strips.append(first if index % 2 == 0 else second)
+        if index < count:
+            strips.append(drain)
+    return strips
+
+
+# rows and buses
+
+def row_block(segments, rail):
+    """One row of segments from y = 0 up: drain and source buses under it, gate buses over it."""
+    block = Block()
+    placed = []
+    for item in segments:
+        cell, pins = device(item["kind"], item["w"], item["l"], len(item["gates"]), item["gate"])
+        placed.append((item, cell, pins, min(box.bottom for _, box in pins["sd"])))
+    strip_nets = list(dict.fromkeys(net for item, *_ in placed for net in item["strips"]))
+    gate_nets = list(dict.fromkeys(net for item, *_ in placed for net in item["gates"]))
+    if rail not in strip_nets:
+        strip_nets.insert(0, rail)
+
+    below = max(base - pins["bbox"].bottom for _, _, pins, base in placed)
+    baseline = len(strip_nets) * BUS_PITCH + CLEAR + below
+    x, pinned = 0.0, []
+    for item, cell, pins, base in placed:
+        pinned.append((item, block.place(cell, pins, db.DVector(x - pins["bbox"].left, baseline - base))))
+        x = pinned[-1][1]["bbox"].right + SEGMENT_GAP
+    left, right = block.box.left, block.box.right
+    above = block.box.top + CLEAR
+
+    buses = {}
+    for index, net in enumerate(strip_nets):
+        buses["sd", net] = block.bus(net, db.DBox(left, index * BUS_PITCH, right, index * BUS_PITCH + BUS_WIDTH))
+    for index, net in enumerate(gate_nets):
+        bottom = above + index * BUS_PITCH
+        buses["g", net] = block.bus(net, db.DBox(left, bottom, right, bottom + BUS_WIDTH))
+
+    for item, pins in pinned:
+        for net, (_, box) in zip(item["strips"], pins["sd"]):
+            bus = buses["sd", net]
+            block.wire("met1", db.DBox(box.left, bus.bottom, box.right, box.bottom + 0.01))
+            block.via("met1", "met2", db.DBox(box.left, bus.bottom, box.right, bus.top))
+        for net, (_, box) in zip(item["gates"], pins["g"]):
+            bus = buses["g", net]
+            half = min(0.3, box.width() / 2)
+            box = db.DBox(box.center().x - half, box.bottom, box.center().x + half, box.top)
+            block.wire("met1", db.DBox(box.left, box.top - 0.01, box.right, bus.top))
+            block.via("met1", "met2", db.DBox(box.left, bus.bottom, box.right, bus.top))
+    block.box += db.DBox(left, 0, right, above + len(gate_nets) * BUS_PITCH - BUS_PITCH + BUS_WIDTH)
+    return block
+
+
+def mos_block(rows, ring, reach="full"):
+    """Each row in a guard ring of its own, so that no diffusion is far from a tap: a list of blocks."""
+    blocks = []
+    for row in rows:
+        block = Block(ring, reach)
+        block.add(row_block(row, RAIL[ring]), db.DVector())
+        blocks.append(block)
+    return blocks
+
+
+# device groups
+
+def gm_loads():
+    """Load units of both transconductors, interleaved A/B and p/n, over their cascodes."""
+    kind = "pfet_01v8_lvt"
+    groups = {net: ["ibp"] * (LOAD_UNITS + LOAD_CMFB_UNITS) for net in ("a.lp", "a.ln", "b.lp", "b.ln")}
+    rows = interleave(groups, 2)
+
+    # The CMFB drives the fingers at the same places along x in every load net.
+    for net in groups:
+        places = sorted((place, row) for row, units in enumerate(rows) for place, (_, drain) in enumerate(units) if drain == net)
+        for index in spread(len(places), LOAD_CMFB_UNITS):
+            place, row = places[index]
+            rows[row][place] = ("cmfb", net)
+    finger = CAS_W / CAS_FINGERS
+    cascodes = [dummy(kind, finger, CAS_L, "vdd"),
+                segment(kind, finger, CAS_L, common_drain("outp", "a.lp", "b.lp", CAS_FINGERS), ["pcas"] * 2 * CAS_FINGERS),
+                segment(kind, finger, CAS_L, common_drain("outn", "a.ln", "b.ln", CAS_FINGERS), ["pcas"] * 2 * CAS_FINGERS),
+                dummy(kind, finger, CAS_L, "vdd")]
+    loads = [unit_row(kind, LOAD_W, LOAD_L, "vdd", row) for row in rows]
+    return mos_block(loads[::-1] + [cascodes], "n")
+
+
+def gm_tails():
+    groups = {net: ["ibn"] * TAIL_UNITS for net in ("a.sp", "a.sn", "b.sp", "b.sn")}
+    return mos_block([unit_row("nfet_01v8", TAIL_W, TAIL_L, "vss", row) for row in interleave(groups, 2)], "p")
+
+
+def gm_pair(side):
+    """Input pair of one transconductor in units of two fingers, ABBA, dummies at the ends."""
+    kind, finger = "nfet_01v8_lvt", PAIR_W / PAIR_FINGERS
+    plus = segment(kind, finger, PAIR_L, [f"{side}.sp", "outn", f"{side}.sp"], [f"in{side}p"] * 2)
+    minus = segment(kind, finger, PAIR_L, [f"{side}.sn", "outp", f"{side}.sn"], [f"in{side}n"] * 2)
+    units = [plus, minus, minus, plus] * (PAIR_FINGERS // 4)
+    row = [dummy(kind, finger, PAIR_L, "vss", 2)] + units + [dummy(kind, finger, PAIR_L, "vss", 2)]
+    return mos_block([row], "p", "left" if side == "a" else "right")[0]
+
+
+def degeneration():
+    """Resistor segments of A and B side by side, turned to run along x, with a dummy at each end."""
+    block = Block("p", "left")
+    cell, pins = devices.res_high_po(layout, RES_W, RES_L)
+    turn = db.DCplxTrans(1, 90, False, 0, 0)
+    outline = turn * pins["bbox"]
+    ends = sorted((turn * box for _, box in pins["a"] + pins["b"]), key=lambda end: end.left)
+    names = ["dummy"] + [f"a{index}" for index in range(RES_SEGMENTS)] + [f"b{index}" for index in range(RES_SEGMENTS)] + ["dummy"]
+    base = BUS_WIDTH + CLEAR
+    placed = []
+    for index, name in enumerate(names):
+        vector = db.DVector(-outline.left, base + index * (outline.height() + RES_GAP) - outline.bottom)
+        block.cells.append((cell, db.DCplxTrans(vector) * turn))
+        block.box += outline.moved(vector)
+        placed.append([end.moved(vector) for end in ends])
+    block.bus("vss", db.DBox(block.box.left, 0, block.box.right, BUS_WIDTH))
+
+    for side in "ab":
+        chain = [placed[index] for index, name in enumerate(names) if name.startswith(side)]
+        for index in range(RES_SEGMENTS - 1):
+            end = 1 - index % 2
+            low, high = chain[index][end], chain[index + 1][end]
+            block.wire("met1", db.DBox(low.left, low.center().y, low.right, high.center().y))
+        for net, end in ((f"{side}.sp", chain[0][0]), (f"{side}.sn", chain[-1][RES_SEGMENTS % 2])):
+            bus = db.DBox(end.left, end.center().y - BUS_WIDTH / 2, end.right, end.center().y + BUS_WIDTH / 2)
+            block.via("met1", "met2", block.bus(net, bus))
+    block.dummies = [placed[0], placed[-1]]
+    return block
+
+
+def mim_array():
+    """MIM units in a common-centroid pattern, their top plates joined by met4 lines in the gaps."""
+    block = Block()
+    cell, pins = devices.mim(layout, MIM_SIZE, MIM_SIZE)
+    outline = pins["bbox"]
+    assert sum(row.count("p") for row in MIM_PATTERN) == MIM_UNITS == sum(row.count("n") for row in MIM_PATTERN)
+    pitch_x, pitch_y = outline.width() + MIM_GAP, outline.height() + MIM_GAP
+    columns = len(MIM_PATTERN[0])
+    gaps = [(-MIM_GAP / 2 + index * pitch_x, "outp" if index % 2 == 0 else "outn") for index in range(columns + 1)]
+    height = len(MIM_PATTERN) * pitch_y - MIM_GAP
+    for row, names in enumerate(MIM_PATTERN):
+        for column, name in enumerate(names):
+            unit = block.place(cell, pins, db.DVector(column * pitch_x - outline.left, row * pitch_y - outline.bottom))
+            net = "outp" if name == "p" else "outn"
+            plate = unit["top"][0][1]
+            x = next(x for x, line in gaps[column:column + 2] if line == net)
+            middle = plate.center().y
+            block.wire("met4", db.DBox(min(x, plate.left), middle - STUB_WIDTH / 2, max(x, plate.right), middle + STUB_WIDTH / 2))
+    block.lines = [[net, db.DBox(x - LINE_WIDTH / 2, -MIM_GAP / 2, x + LINE_WIDTH / 2, height + MIM_GAP / 2)] for x, net in gaps]
+    block.plates = db.DBox(0, 0, columns * pitch_x - MIM_GAP, height)
+    for _, line in block.lines:
+        block.box += line
+    return block
+
+
+def cmfb_amplifier():
+    """Tails and interdigitated input pairs in a p ring, diode and dump loads with their cascodes in an n ring."""
+    kind, finger = "nfet_01v8_lvt", SENSE_W / SENSE_FINGERS
+    half = SENSE_FINGERS // 2
+
+    def pair(tail, sense):
+        units = [(sense, "sense")] * half + [("vcm", "cmfb")] * SENSE_FINGERS + [(sense, "sense")] * half
+        (strips, gates), = fingers(tail, units)
+        return segment(kind, finger, SENSE_L, strips, gates)
+
+    pairs = [dummy(kind, finger, SENSE_L, "vss", 2), pair("ta", "senp"), pair("tb", "senn"), dummy(kind, finger, SENSE_L, "vss", 2)]
+    tails = interleave({"ta": ["ibn"] * CMFB_TAIL_UNITS, "tb": ["ibn"] * CMFB_TAIL_UNITS}, 1)[0]
+    lower = mos_block([pairs, unit_row("nfet_01v8", TAIL_W, TAIL_L, "vss", tails)], "p")
+
+    kind, finger = "pfet_01v8_lvt", CMFB_CAS_W / CMFB_CAS_FINGERS
+    cascodes = [dummy(kind, finger, CMFB_CAS_L, "vdd"),
+                segment(kind, finger, CMFB_CAS_L, alternating("dtop", "cmfb", CMFB_CAS_FINGERS), ["pcas"] * CMFB_CAS_FINGERS),
+                segment(kind, finger, CMFB_CAS_L, alternating("utop", "sense", CMFB_CAS_FINGERS), ["pcas"] * CMFB_CAS_FINGERS),
+                dummy(kind, finger, CMFB_CAS_L, "vdd")]
+    loads = interleave({"dtop": ["cmfb"] * CMFB_LOAD_UNITS, "utop": ["sense"] * CMFB_LOAD_UNITS}, 1)[0]
+    upper = mos_block([unit_row(kind, LOAD_W, LOAD_L, "vdd", loads), cascodes], "n")
+    return lower, upper
+
+
+def bias():
+    """Bias diodes and replicas, pcas generator, enable inverter, clamps and decaps."""
+    diodes = interleave({"nrep": ["ibn"] * NDIODE_UNITS, "pcas": ["ibn"] * SINK_UNITS}, 1)[0]
+    others = [segment("nfet_01v8_lvt", NREP_W / NREP_FINGERS, NREP_L, alternating("nrep", "ibn", NREP_FINGERS), ["vcm"] * NREP_FINGERS),
+              segment("nfet_01v8", DECAP_W, DECAP_L, ["vss", "vss"], ["ibn"]),
+              segment("nfet_01v8", ENN_W, EN_L, ["vss", "en_b"], ["en"], "bar"),
+              segment("nfet_01v8", CLAMP_W, CLAMP_L, ["vss", "ibn"], ["en_b"], "bar")]
+    lower = mos_block([others, unit_row("nfet_01v8", NDIODE_W, NDIODE_L, "vss", diodes)], "p")
+
+    diodes = interleave({"prep": ["ibp"] * PDIODE_UNITS}, 1)[0]
+    others = unit_row("pfet_01v8_lvt", PCAS_W, PCAS_L, "vdd", [("pcas", "pcas")] * PCAS_UNITS)
+    others += [segment("pfet_01v8_lvt", PREP_W / PREP_FINGERS, PREP_L, alternating("prep", "ibp", PREP_FINGERS), ["pcas"] * PREP_FINGERS),
+              segment("pfet_01v8", DECAP_W, DECAP_L, ["vdd", "vdd"], ["ibp"]),
+              segment("pfet_01v8", DECAP_W, DECAP_L, ["vdd", "vdd"], ["pcas"]),
+              segment("pfet_01v8", ENP_W, EN_L, ["vdd", "en_b"], ["en"], "bar")]
+    others += [segment("pfet_01v8", CLAMP_W, CLAMP_L, ["vdd", net], ["en"], "bar") for net in ("ibp", "pcas", "cmfb")]
+    upper = mos_block([unit_row("pfet_01v8_lvt", PDIODE_W, PDIODE_L, "vdd", diodes), others], "n")
+    return lower, upper
+
+
+def precharge():
+    """Transmission gates sharing their vcm strip, and the inverter that drives pre_b."""
+    lower = mos_block([[segment("nfet_01v8_lvt", SWITCH_N_W, SWITCH_N_L, ["outp", "vcm", "outn"], ["pre"] * 2, "bar"),
+                        segment("nfet_01v8", INV_W, INV_L, ["vss", "pre_b"], ["pre"])]], "p")
+    upper = mos_block([[segment("pfet_01v8_lvt", SWITCH_P_W, SWITCH_P_L, ["outp", "vcm", "outn"], ["pre_b"] * 2, "bar"),
+                        segment("pfet_01v8", INV_W, INV_L, ["vdd", "pre_b"], ["pre"])]], "n")
+    return lower, upper
+
+
+# rings, placement and wiring
+
+def enclose(block):
+    """Guard ring around a block: devices and buses inside, buses leave over it on met2."""
+    inner = block.box
+    for _, bus in block.buses:
+        inner += db.DBox(block.box.left, bus.bottom, block.box.right, bus.top)
+    cell, pins = devices.tap_ring(layout, inner, block.ring)
+    block.cells.append((cell, db.DCplxTrans()))
+    block.sides = sorted((box for _, box in pins["ring"] if box.height() > box.width()), key=lambda box: box.left)
+    block.edges = sorted((box for _, box in pins["ring"] if box.height() <= box.width()), key=lambda box: box.bottom)
+    block.box += pins["bbox"]
+
+
+def shift(block, vector):
+    moved = Block(block.ring, block.reach)
+    moved.add(block, vector)
+    for name in ("sides", "edges", "lines", "plates", "dummies"):
+        if hasattr(block, name):
+            value = getattr(block, name)
+            if name == "lines":
+                value = [[net, box.moved(vector)] for net, box in value]
+            elif name == "dummies":
+                value = [[end.moved(vector) for end in ends] for ends in value]
+            else:
+                value = value.moved(vector) if isinstance(value, db.DBox) else [box.moved(vector) for box in value]
+            setattr(moved, name, value)
+    return moved
+
+
+def tracks(spans):
+    """Channel tracks for trunks {net: (bottom, top)}: nets whose spans do not overlap share a track."""
+    ends, chosen = [], {}
+    for net, (bottom, top) in sorted(spans.items(), key=lambda item: item[1]):
+        track = next((index for index, end in enumerate(ends) if end + TRUNK_PITCH < bottom), len(ends))
+        ends[track:track + 1] = [top]
+        chosen[net] = track
+    return chosen
+
+
+def build(path):
+    loads, tails = gm_loads(), gm_tails()
+    pair_a, mim, pair_b = gm_pair("a"), mim_array(), gm_pair("b")
+    resistors = degeneration()
+    precharge_n, precharge_p = precharge()
+    cmfb_n, cmfb_p = cmfb_amplifier()
+    bias_n, bias_p = bias()
+    groups = loads + tails + [pair_a, pair_b, resistors] + precharge_n + precharge_p + cmfb_n + cmfb_p + bias_n + bias_p
+    for block in groups:
+        enclose(block)
+
+    # middle tier: pair A, MIM array, pair B
+    middle = mim.box.center().y
+    pair_a = shift(pair_a, db.DVector(mim.box.left - BLOCK_GAP - pair_a.box.right, middle - pair_a.box.center().y))
+    pair_b = shift(pair_b, db.DVector(mim.box.right + BLOCK_GAP - pair_b.box.left, middle - pair_b.box.center().y))
+
+    # tiers from the top down, each centred on x = 0
+    tiers = [[block] for block in loads] + [[pair_a, mim, pair_b]] + [[block] for block in tails + [resistors]]
+    tiers += [[block] for block in precharge_n + precharge_p + cmfb_n + cmfb_p + bias_p + bias_n]
+    placed, y = [], 0.0
+    for tier in tiers:
+        outline = db.DBox()
+        for block in tier:
+            outline += block.box
+        placed += [shift(block, db.DVector(-outline.center().x, y - outline.top)) for block in tier]
+        y -= outline.height() + BLOCK_GAP
+    cascodes = placed[len(loads) - 1]
+    mim = placed[len(loads) + 1]
+    tails = placed[len(loads) + 3]
+
+    shapes = {}
+    for block in placed:
+        for cell, trans in block.cells:
+            top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        for metal, box in block.wires:
+            shapes.setdefault(metal, db.Region()).insert(box.to_itype(layout.dbu))
+        for bottom, upper, box in block.vias:
+            devices.via_stack(layout, top, bottom, upper, box)
+
+    # MIM top plates up to the cascodes' drain buses, bottom plates down to a vss bus of the tails
+    for net, line in mim.lines:
+        bus = min((box for name, box in cascodes.buses if name == net and box.bottom > line.top), key=lambda box: box.bottom)
+        shapes.setdefault("met4", db.Region()).insert(db.DBox(line.left, line.bottom, line.right, bus.top).to_itype(layout.dbu))
+        devices.via_stack(layout, top, "met2", "met4", db.DBox(line.left, bus.bottom, line.right, bus.top))
+    bus = max((box for name, box in tails.buses if name == "vss"), key=lambda box: box.top)
+    tab = db.DBox(mim.plates.center().x - 5, bus.bottom, mim.plates.center().x + 5, mim.plates.bottom + 1)
+    shapes.setdefault("met3", db.Region()).insert(mim.plates.to_itype(layout.dbu))
+    shapes["met3"].insert(tab.to_itype(layout.dbu))
+    devices.via_stack(layout, top, "met2", "met3", db.DBox(tab.left, bus.bottom, tab.right, bus.top))
+
+    # resistor dummies tied to their ring
+    resistors = next(block for block in placed if hasattr(block, "dummies"))
+    for ends, edge in zip(resistors.dummies, (resistors.edges[0], resistors.edges[-1])):
+        for end in ends:
+            shapes.setdefault("met1", db.Region()).insert(db.DBox(end.left, min(end.bottom, edge.bottom), end.right, max(end.top, edge.top)).to_itype(layout.dbu))
+
+    # trunks in the channels on either side, buses stretched out to them
+    entries = [(block.reach, entry) for block in placed for entry in block.buses]
+    count, sides = {}, {}
+    for _, (net, _) in entries:
+        count[net] = count.get(net, 0) + 1
+    for reach, (net, _) in entries:
+        if count[net] > 1 and reach != "full":
+            sides.setdefault(net, set()).add(reach)
+    for net in count:
+        if count[net] > 1:
+            sides.setdefault(net, {"left"})
+    edges = {"left": (min(block.box.left for block in placed) - CHANNEL_GAP, -1),
+             "right": (max(block.box.right for block in placed) + CHANNEL_GAP, 1)}
+
+    # One full-width bus links the two trunks of a net; every other bus goes to its nearer channel.
+    reaches, linked = [], set()
+    for reach, (net, box) in entries:
+        wanted = sides.get(net, set())
+        if reach != "full":
+            wanted = wanted & {reach}
+        elif len(wanted) > 1 and net in linked:
+            wanted = {"left" if box.left - edges["left"][0] < edges["right"][0] - box.right else "right"}
+        elif len(wanted) > 1:
+            linked.add(net)
+        reaches.append(wanted)
+    assert all(net in linked for net, wanted in sides.items() if len(wanted) > 1), "two trunks of one net left apart"
+
+    trunks = {}
+    for side, (edge, sign) in edges.items():
+        spans = {}
+        for wanted, (_, (net, box)) in zip(reaches, entries):
+            if side in wanted:
+                low, high = spans.get(net, (box.bottom, box.top))
+                spans[net] = (min(low, box.bottom), max(high, box.top))
+        for net, track in tracks(spans).items():
+            x = edge + sign * track * TRUNK_PITCH
+            trunks[net, side] = db.DBox(x - TRUNK_WIDTH / 2, spans[net][0], x + TRUNK_WIDTH / 2, spans[net][1])
+            shapes.setdefault("met3", db.Region()).insert(trunks[net, side].to_itype(layout.dbu))
+    for wanted, (_, entry) in zip(reaches, entries):
+        net, box = entry
+        for side in wanted:
+            trunk = trunks[net, side]
+            entry[1] = box = box + db.DBox(trunk.left, box.bottom, trunk.right, box.top)
+            devices.via_stack(layout, top, "met2", "met3", db.DBox(trunk.left, box.bottom, trunk.right, box.top))
+        shapes.setdefault("met2", db.Region()).insert(box.to_itype(layout.dbu))
+
+    # rings tied to their rail where its buses cross them
+    for block in placed:
+        if block.ring:
+            ties = [db.DBox(side.left, bus.bottom, side.right, bus.top) for net, bus in block.buses for side in block.sides
+                    if net == RAIL[block.ring] and bus.left < side.left and bus.right > side.right]
+            assert ties, "a guard ring with no tie"
+            for box in ties:
+                devices.via_stack(layout, top, "met1", "met2", box)
+
+    # ports and probed nets, labelled on a bus
+    for net in PORTS + PROBES:
+        bus = next(box for block in placed for name, box in block.buses if name == net)
+        devices.label(layout, top, "met2", net, db.DPoint(bus.left + 0.3, bus.center().y))
+
+    for metal, region in shapes.items():
+        top.shapes(layer(metal)).insert(region.merged())
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1])

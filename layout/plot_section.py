@@ -1,0 +1,23 @@
+"""Render a GDS to a small PNG with the kit's layer colours."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+
+box = view.box()
+height = max(1, int(width * box.height() / box.width()))
+view.save_image(png, width, height)
