@@ -28,36 +28,6 @@ cadcp outp 0 1p
 cadcn outn 0 1p
 
 .control
-* least drain-source margin over the signal-path devices
-op
-let headroom = 10
-foreach device xs1.xa.xminp.msky130_fd_pr__nfet_01v8_lvt xs1.xa.xminn.msky130_fd_pr__nfet_01v8_lvt xs1.xa.xmtailp1.msky130_fd_pr__nfet_01v8 xs1.xa.xmtailn1.msky130_fd_pr__nfet_01v8 xs1.xa.xmloadp1.msky130_fd_pr__pfet_01v8_lvt xs1.xa.xmloadn1.msky130_fd_pr__pfet_01v8_lvt xs1.xa.xmcmfbp1.msky130_fd_pr__pfet_01v8_lvt xs1.xa.xmcmfbn1.msky130_fd_pr__pfet_01v8_lvt xs1.xa.xmcasp.msky130_fd_pr__pfet_01v8_lvt xs1.xa.xmcasn.msky130_fd_pr__pfet_01v8_lvt
-  let margin = abs(@{m.xdut.xcore.$device}[vds]) - abs(@{m.xdut.xcore.$device}[vdsat])
-  if margin < headroom
-    let headroom = margin
-  end
-end
-foreach device xs1.xb.xminp.msky130_fd_pr__nfet_01v8_lvt xs1.xb.xminn.msky130_fd_pr__nfet_01v8_lvt xs1.xb.xmtailp1.msky130_fd_pr__nfet_01v8 xs1.xb.xmtailn1.msky130_fd_pr__nfet_01v8 xs1.xb.xmloadp1.msky130_fd_pr__pfet_01v8_lvt xs1.xb.xmloadn1.msky130_fd_pr__pfet_01v8_lvt xs1.xb.xmcmfbp1.msky130_fd_pr__pfet_01v8_lvt xs1.xb.xmcmfbn1.msky130_fd_pr__pfet_01v8_lvt xs1.xb.xmcasp.msky130_fd_pr__pfet_01v8_lvt xs1.xb.xmcasn.msky130_fd_pr__pfet_01v8_lvt
-  let margin = abs(@{m.xdut.xcore.$device}[vds]) - abs(@{m.xdut.xcore.$device}[vdsat])
-  if margin < headroom
-    let headroom = margin
-  end
-end
-foreach device xs2.xa.xminp.msky130_fd_pr__nfet_01v8_lvt xs2.xa.xminn.msky130_fd_pr__nfet_01v8_lvt xs2.xa.xmtailp1.msky130_fd_pr__nfet_01v8 xs2.xa.xmtailn1.msky130_fd_pr__nfet_01v8 xs2.xa.xmloadp1.msky130_fd_pr__pfet_01v8_lvt xs2.xa.xmloadn1.msky130_fd_pr__pfet_01v8_lvt xs2.xa.xmcmfbp1.msky130_fd_pr__pfet_01v8_lvt xs2.xa.xmcmfbn1.msky130_fd_pr__pfet_01v8_lvt xs2.xa.xmcasp.msky130_fd_pr__pfet_01v8_lvt xs2.xa.xmcasn.msky130_fd_pr__pfet_01v8_lvt
-  let margin = abs(@{m.xdut.xcore.$device}[vds]) - abs(@{m.xdut.xcore.$device}[vdsat])
-  if margin < headroom
-    let headroom = margin
-  end
-end
-foreach device xs2.xb.xminp.msky130_fd_pr__nfet_01v8_lvt xs2.xb.xminn.msky130_fd_pr__nfet_01v8_lvt xs2.xb.xmtailp1.msky130_fd_pr__nfet_01v8 xs2.xb.xmtailn1.msky130_fd_pr__nfet_01v8 xs2.xb.xmloadp1.msky130_fd_pr__pfet_01v8_lvt xs2.xb.xmloadn1.msky130_fd_pr__pfet_01v8_lvt xs2.xb.xmcmfbp1.msky130_fd_pr__pfet_01v8_lvt xs2.xb.xmcmfbn1.msky130_fd_pr__pfet_01v8_lvt xs2.xb.xmcasp.msky130_fd_pr__pfet_01v8_lvt xs2.xb.xmcasn.msky130_fd_pr__pfet_01v8_lvt
-  let margin = abs(@{m.xdut.xcore.$device}[vds]) - abs(@{m.xdut.xcore.$device}[vdsat])
-  if margin < headroom
-    let headroom = margin
-  end
-end
-let headroom_mv = headroom*1e3
-print headroom_mv
-
 ac dec 40 1k 100meg
 let response_db = db(v(outp) - v(outn))
 meas ac passband_db find response_db at=1k

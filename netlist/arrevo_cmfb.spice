@@ -35,7 +35,7 @@ XMdiode5 dtop cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 a
 XMdiode6 dtop cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMdiode7 dtop cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMdiode8 dtop cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMdiodecas cmfb pcas dtop vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the cascode density, keeps XMdiodecas near saturation at ff
+XMdiodecas cmfb pcas dtop vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode density, 0.25 uA/um, so the diode and its cascode share one VSG
 XMdump1 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMdump2 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMdump3 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -44,6 +44,6 @@ XMdump5 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 a
 XMdump6 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMdump7 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMdump8 utop sense vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMdumpcas sense pcas utop vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMdiodecas
+XMdumpcas sense pcas utop vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMdiodecas
 
 .ends arrevo_cmfb

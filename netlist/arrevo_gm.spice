@@ -65,8 +65,8 @@ XMcmfbn2 ln cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=
 XMcmfbn3 ln cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * cascodes
-XMcasp outp pcas lp vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide for a small source-gate drop at ss
-XMcasn outn pcas ln vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMcasp
+XMcasp outp pcas lp vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.25 uA/um keeps VDSAT near 0.13 V at 85 C
+XMcasn outn pcas ln vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XMcasp
 
 
 .ends arrevo_gm

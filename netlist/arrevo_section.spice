@@ -14,19 +14,19 @@ XB vdd vss inbp inbn outp outn ibn ibp pcas cmfb arrevo_gm
 XCM vdd vss senp senn vcm cmfb ibn pcas arrevo_cmfb
 XPRE vdd vss outp outn vcm pre arrevo_precharge
 
-* integrating capacitors, 6 units of about 1.7 pF per node
-XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
-XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
+* integrating capacitors, 6 units of about 1.6 pF per node, sized to centre the cutoff of the extracted filter
+XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
 
 * NMOS bias diode, 5 units
 XMndiode1 nrep ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -42,13 +42,25 @@ XMpdiode2 prep ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 a
 XMpdiode3 prep ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMpdiode4 prep ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMpdiode5 prep ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMprep ibp pcas prep vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica, so the diode sees the drain voltage of the loads
+XMprep ibp pcas prep vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode replica at the cascode density, so the diode sees the drain voltage of the loads
 
-* cascode gate, 3 uA into a narrow diode
+* cascode gate, 9 uA into 4 load units
+* Load units at 2.25 times the loads' current density drop about 0.2 V more than the loads' VSG.
+* That follows the loads' VDSAT plus the cascodes' VSG over process and temperature, where the
+* narrow diode used before did not.
 XMsink1 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsink2 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMsink3 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop covers the saturation voltage of the loads plus the gate of the cascodes
+XMsink4 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsink5 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsink6 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsink7 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsink8 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsink9 pcas ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMpcas1 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMpcas2 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMpcas3 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMpcas4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=8 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * enable inverter and clamps
 XMenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter

@@ -1,7 +1,8 @@
 // Wake-up sequencer for the Arrevo filter, clocked by the 8 MHz chip clock.
 // A rising wake passes two synchroniser flip-flops and then asserts bias_en while precharge
-// still holds every integrator node at vcm. Precharge is released 16 cycles later and ready
-// rises after another 40, so ready comes on the 58th clock edge after wake (7.25 us).
+// still holds every integrator node at vcm. Precharge is released 16 cycles later, once every
+// bias line has settled, and ready rises after another 44, so ready comes on the 62nd clock
+// edge after wake (7.75 us).
 // A low wake clears every flip-flop asynchronously, as rst_n does, so the filter reaches sleep
 // even when the clock stops together with wake, and a wake that drops mid-sequence starts over.
 
@@ -17,7 +18,8 @@ module arrevo_sequencer (
 );
 
   localparam int PrechargeCycles = 16;
-  localparam int SettleCycles = 40;
+  // 44 cycles settle a 100 mV step to well under 1 mV at the slowest cutoff (0.35 MHz)
+  localparam int SettleCycles = 44;
   localparam int ReadyCount = PrechargeCycles + SettleCycles;
 
   logic       clear_n;

@@ -6,8 +6,8 @@ module arrevo_sequencer_tb;
   localparam real Period = 125.0;
   localparam int BiasEdge = 2;
   localparam int ReleaseEdge = 18;
-  localparam int ReadyEdge = 58;
-  localparam real ReadyTimeMax = 7250.0;
+  localparam int ReadyEdge = 62;
+  localparam real ReadyTimeMax = 7750.0;
   localparam int EdgeLimit = 80;
 
   logic clk = 1'b0;

@@ -35,3 +35,15 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 ## Noise testbench
 
 **The largest noise contributors were not visible.** ngspice keeps per-device noise only when the noise command is given a summary count, and it names resistor parts with `_` and transistor parts with `.`. The testbench now asks for the summary and writes the integrated parts to a file, and `tools/noise_parts.py` groups them by device and prints the five largest groups.
+
+## Start-up and headroom
+
+**Precharge was released before the bias had started.** The 5 uA reference charged about 16 pF of NMOS gate line in the bias block, then the PMOS line, then about 10 pF of tail gates in each section, so the sections' ibn lines started about 1.6 us after bias_en and pcas settled after 3.3 us. Precharge came off at 2 us and the output common mode ran up to 1.4 to 1.6 V. Every gate line that the bias block drives (ngate, pgate, ibn1, ibn2, ibp1, ibp2) now has a start-up kicker. A detector device of the line's own type, fed by a small pull-up or pull-down current, turns the kicker off once the line is within about 0.1 V of its final value, and the reference current settles the rest. In the wake testbench every bias line is now within 0.7% of its final value when precharge is released, and the output common mode moves by less than 5 mV after release, at the crossings and at the three sign-off corners.
+
+**The PMOS bias line dips while pcas is still rising.** The sections' PMOS diode is cascoded by a replica on pcas, so it cannot conduct until pcas is up, and the ibp line falls to about 0.58 V (ss, 1.62 V, 85 C) for a few hundred ns. It recovers about 1 us after bias_en, well before the release at 2 us. We left it this way because the release only has to wait for the settled lines.
+
+**Cascodes sat in triode at low supply and high temperature.** At fs, 1.62 V and 85 C the transconductors' cascodes were 34 mV inside triode and the CMFB amplifier's cascodes and the PMOS replica about 100 mV, while the loads kept 120 to 175 mV. The pcas diode (1/5, 3 uA) ran in strong inversion and did not follow the loads, and the cascodes ran at 1 uA/um with a VDSAT of 0.22 to 0.26 V. The cascoded diode branches are the tight ones, because their diode's own VSG must hold both saturation voltages, and an lvt load unit leaves only 0.28 V of VSG above its VDSAT at that corner. Every cascode now runs at 0.25 uA/um (VDSAT about 0.13 V at 85 C) and pcas comes from four load units at 2.25 times the loads' current density. The least margin over all saturated devices of both sections is now 62 mV (fs, 1.62 V, 85 C), and the loads and cascodes share what is left.
+
+## Testbench scripting
+
+**A nested foreach in the headroom testbench probed devices that did not exist.** In an ngspice control block `$part.$device` expanded the first variable to nothing. The testbench writes `{$part}.{$device}` instead.
