@@ -59,3 +59,58 @@ fixed in the plan before the circuits were drawn, and no limit was eased.
      - serious
      - The model takes its supply-to-differential transfer from the fixed-seed mismatch samples at each corner, from 10 kHz to 10 MHz, and is checked against the transistor ripple testbench at 200 kHz and 2.8 MHz.
      - the model and its agreement rows (not built yet, listed in the pending list)
+
+Review of the first circuit
+---------------------------
+
+The first circuit, with every block as schematic transistors and the
+sequencer in d_cosim, met every row at the three sign-off corners. It was then
+read device by device and run at the crossings of the specification's ranges,
+and the revised plan was read once more. The cases below came out of that
+work. Findings 14 to 16 concern parts that are not built yet, and their fixes
+are carried into those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - every corner: the sections' ibn lines start about 1.6 us after bias_en and pcas settles after 3.3 us, but precharge is released at 2 us. The output common mode runs up to 1.4 to 1.6 V and the differential error at ready is 1.79 mV at ss, 1.62 V, 85 C
+     - serious
+     - Each gate line that the bias block drives (ngate, pgate, ibn1, ibn2, ibp1, ibp2) has a start-up kicker that a detector of the line's own type turns off about 0.1 V short of the final value. Every line is up 1.0 to 1.3 us after bias_en, and precharge is still released 16 cycles after it.
+     - rows wake_time, wake_common_mode and wake_differential at -40, 27 and 85 C at every corner; rows wake_excursion and wake_bias_settled of the crossings configuration
+   * - fs, 1.62 V, 85 C: the transconductors' cascodes are 34 mV inside triode and the CMFB amplifier's cascodes and the cascode replica about 100 mV, because one 1/5 diode at 3 uA sets pcas about 100 mV too low
+     - serious
+     - Every cascode runs at 0.25 uA/um, and pcas comes from four load units at 2.25 times the loads' current density, so it follows the loads over process and temperature.
+     - row headroom of the crossings configuration (at least 40 mV on every saturated device of both sections)
+   * - ff, 1.62 V, 85 C: the ac testbench's headroom figure reads +3 mV while the CMFB amplifier's cascodes are at -19 mV
+     - moderate
+     - The headroom testbench reads one unit of every group of saturated devices in all four transconductors, both CMFB amplifiers and the replicas.
+     - row headroom of the crossings configuration
+   * - any corner once the section is extracted: the ac testbench's ``@m...[vds]`` probes name devices that the extraction has renumbered, so every cutoff run fails
+     - serious
+     - The ac testbench reads nets only. Device margins are read on the schematic, in the crossings configuration, which lists no layout.
+     - row cutoff on the extracted section; row headroom of the crossings configuration
+   * - every corner: the model row has no mismatch samples, so a model fed from a plain block simulation sees a symmetric filter and no ripple path
+     - serious
+     - The model's bench takes the supply-to-differential transfer from its own decks with the fixed seeds 1 to 10 of the ripple row.
+     - the model's bench (not built yet, listed in the pending list)
+   * - a dropped degeneration segment in the section's schematic moves no simulated figure once the section is extracted, and a bias current slip moves Gm little
+     - moderate
+     - Circuit faults are planted in blocks that stay schematic and are large enough to cross a row. The first is a power-down clamp of the bias block joined to the wrong gate line. Slips in the section are layout faults, caught by LVS.
+     - planted faults fault_circuit (row powerdown_current) and fault_layout (LVS of the section configuration)
+   * - ff, 85 C, sequencer asleep: the hold corner's library ff_n40C_1v95 gives about 0.1 nA of leakage against about 70 nA at 85 C
+     - moderate
+     - The datasheet takes the sequencer's leakage from ff_100C_1v95, stated at 100 C, or from ngspice on the routed netlist.
+     - the sequencer's flow and the datasheet (not built yet, listed in the pending list)
+   * - ss or fs, 1.62 V, 85 C with the SFDR tone: the signal swing near f0 and the ripple trough eat the cascodes' 50 mV of margin
+     - moderate
+     - The loads' and cascodes' saturation voltages now leave at least 40 mV on each device in the operating point at every crossing (62 mV worst, at fs, 1.62 V, 85 C).
+     - rows headroom and sfdr of the crossings configuration
+   * - ss, 1.62 V, 85 C (slowest cutoff): 40 cycles after release leave 0.76 mV of ideal settling error on a 100 mV step, and the wake rows ran only at -40 C
+     - moderate
+     - The wake rows run at -40, 27 and 85 C at every corner, and ready comes 44 cycles after release, 62 cycles (7.75 us) after wake.
+     - rows wake_time, wake_common_mode and wake_differential; the sequencer's bench around the model at 0.35 MHz (not built yet)

@@ -1,5 +1,6 @@
 """Arrevo integrator section, drawn from the kit's layers: python arrevo_section.py OUT.gds"""
 
+import itertools
 import os
 import sys
 
@@ -46,11 +47,15 @@ BLOCK_GAP = 3.0
 CHANNEL_GAP = 3.0
 RES_GAP = 1.0
 MIM_GAP, LINE_WIDTH, STUB_WIDTH = 3.0, 1.0, 2.0
+PLATE_REACH = 0.8
 MIM_PATTERN = ["pnnp", "nppn", "pnnp"]
 
 PORTS = "vdd vss inap inan inbp inbn outp outn senp senn vcm ibn ibp en pre".split()
 PROBES = ["pcas", "cmfb"]
 RAIL = {"p": "vss", "n": "vdd"}
+PAIRS = [("outp", "outn"), ("a.sp", "a.sn"), ("b.sp", "b.sn"), ("ta", "tb")]
+LOADS = [("a.lp", "a.ln"), ("b.lp", "b.ln")]
+STRAPS = ["a.lp", "b.lp", "b.ln", "a.ln"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -180,22 +185,36 @@ def common_drain(drain, first, second, count):
 
 # rows and buses
 
-def row_block(segments, rail):
-    """One row of segments from y = 0 up: drain and source buses under it, gate buses over it."""
+def row_block(segments, rail, order=None, gate_order=None):
+    """One row of segments from y = 0 up: drain and source buses under it, gate buses over it. order and
+    gate_order give the buses from the bottom up, a net listed twice being a shield; strips go to the lowest
+    bus of their net and gates to the highest."""
     block = Block()
-    placed = []
+    placed, spaces = [], {}
     for item in segments:
+        if "space" in item:
+            spaces[len(placed)] = item["space"]
+            continue
         cell, pins = device(item["kind"], item["w"], item["l"], len(item["gates"]), item["gate"])
         placed.append((item, cell, pins, min(box.bottom for _, box in pins["sd"])))
     strip_nets = list(dict.fromkeys(net for item, *_ in placed for net in item["strips"]))
     gate_nets = list(dict.fromkeys(net for item, *_ in placed for net in item["gates"]))
     if rail not in strip_nets:
         strip_nets.insert(0, rail)
+    if order:
+        assert set(order) >= set(strip_nets), "bus order misses a net"
+        strip_nets = order
+    if gate_order:
+        assert set(gate_order) >= set(gate_nets), "gate bus order misses a net"
+        gate_nets = gate_order
 
     below = max(base - pins["bbox"].bottom for _, _, pins, base in placed)
     baseline = len(strip_nets) * BUS_PITCH + CLEAR + below
     x, pinned = 0.0, []
-    for item, cell, pins, base in placed:
+    for index, (item, cell, pins, base) in enumerate(placed):
+        if index in spaces:
+            block.gap = db.DBox(x - SEGMENT_GAP, 0, x - SEGMENT_GAP + spaces[index], 0)
+            x += spaces[index] - SEGMENT_GAP
         pinned.append((item, block.place(cell, pins, db.DVector(x - pins["bbox"].left, baseline - base))))
         x = pinned[-1][1]["bbox"].right + SEGMENT_GAP
     left, right = block.box.left, block.box.right
@@ -203,15 +222,23 @@ def row_block(segments, rail):
 
     buses = {}
     for index, net in enumerate(strip_nets):
-        buses["sd", net] = block.bus(net, db.DBox(left, index * BUS_PITCH, right, index * BUS_PITCH + BUS_WIDTH))
+        bus = block.bus(net, db.DBox(left, index * BUS_PITCH, right, index * BUS_PITCH + BUS_WIDTH))
+        buses.setdefault(("sd", net), bus)
     for index, net in enumerate(gate_nets):
         bottom = above + index * BUS_PITCH
         buses["g", net] = block.bus(net, db.DBox(left, bottom, right, bottom + BUS_WIDTH))
 
+    # Both nets of a pair drop to the lower of their two buses, so that their strips are equally long over
+    # the well and cross each other's bus.
+    depth = {net: bus.bottom for (kind, net), bus in buses.items() if kind == "sd"}
+    for plus, minus in PAIRS + LOADS:
+        if plus in depth and minus in depth:
+            depth[plus] = depth[minus] = min(depth[plus], depth[minus])
+
     for item, pins in pinned:
         for net, (_, box) in zip(item["strips"], pins["sd"]):
             bus = buses["sd", net]
-            block.wire("met1", db.DBox(box.left, bus.bottom, box.right, box.bottom + 0.01))
+            block.wire("met1", db.DBox(box.left, depth[net], box.right, box.bottom + 0.01))
             block.via("met1", "met2", db.DBox(box.left, bus.bottom, box.right, bus.top))
         for net, (_, box) in zip(item["gates"], pins["g"]):
             bus = buses["g", net]
@@ -223,12 +250,15 @@ def row_block(segments, rail):
     return block
 
 
-def mos_block(rows, ring, reach="full"):
+def mos_block(rows, ring, reach="full", orders=(), gate_orders=()):
     """Each row in a guard ring of its own, so that no diffusion is far from a tap: a list of blocks."""
     blocks = []
-    for row in rows:
+    for row, order, gate_order in itertools.zip_longest(rows, orders, gate_orders):
         block = Block(ring, reach)
-        block.add(row_block(row, RAIL[ring]), db.DVector())
+        inner = row_block(row, RAIL[ring], order, gate_order)
+        block.add(inner, db.DVector())
+        if hasattr(inner, "gap"):
+            block.gap = inner.gap
         blocks.append(block)
     return blocks
 
@@ -250,15 +280,23 @@ def gm_loads():
     finger = CAS_W / CAS_FINGERS
     cascodes = [dummy(kind, finger, CAS_L, "vdd"),
                 segment(kind, finger, CAS_L, common_drain("outp", "a.lp", "b.lp", CAS_FINGERS), ["pcas"] * 2 * CAS_FINGERS),
+                {"space": len(STRAPS) * TRUNK_PITCH + 2 * CLEAR},
                 segment(kind, finger, CAS_L, common_drain("outn", "a.ln", "b.ln", CAS_FINGERS), ["pcas"] * 2 * CAS_FINGERS),
                 dummy(kind, finger, CAS_L, "vdd")]
     loads = [unit_row(kind, LOAD_W, LOAD_L, "vdd", row) for row in rows]
-    return mos_block(loads[::-1] + [cascodes], "n")
+
+    # Load drains follow the rail and the outputs do not, so each group gets shields of its own kind: vss
+    # beside the outputs, vdd beside the load drains. The two load rows take mirrored bus orders.
+    orders = [["vdd", "a.lp", "b.lp", "b.ln", "a.ln"], ["vdd", "a.ln", "b.ln", "b.lp", "a.lp"],
+              ["vss", "outp", "outn", "vss", "vdd", "a.lp", "b.lp", "b.ln", "a.ln", "vdd"]]
+    return mos_block(loads[::-1] + [cascodes], "n", orders=orders)
 
 
 def gm_tails():
     groups = {net: ["ibn"] * TAIL_UNITS for net in ("a.sp", "a.sn", "b.sp", "b.sn")}
-    return mos_block([unit_row("nfet_01v8", TAIL_W, TAIL_L, "vss", row) for row in interleave(groups, 2)], "p")
+    # mirrored bus orders, so that each source net meets the same neighbours
+    orders = [["vss", "a.sp", "a.sn", "b.sn", "b.sp"], ["vss", "a.sn", "a.sp", "b.sp", "b.sn"]]
+    return mos_block([unit_row("nfet_01v8", TAIL_W, TAIL_L, "vss", row) for row in interleave(groups, 2)], "p", orders=orders)
 
 
 def gm_pair(side):
@@ -268,7 +306,9 @@ def gm_pair(side):
     minus = segment(kind, finger, PAIR_L, [f"{side}.sn", "outp", f"{side}.sn"], [f"in{side}n"] * 2)
     units = [plus, minus, minus, plus] * (PAIR_FINGERS // 4)
     row = [dummy(kind, finger, PAIR_L, "vss", 2)] + units + [dummy(kind, finger, PAIR_L, "vss", 2)]
-    return mos_block([row], "p", "left" if side == "a" else "right")[0]
+    order = ["vss", f"{side}.sp", "outn", "vss", "outp", f"{side}.sn", "vss"]
+    gates = ["vss", f"in{side}p", f"in{side}n", "vss"]
+    return mos_block([row], "p", "left" if side == "a" else "right", [order], [gates])[0]
 
 
 def degeneration():
@@ -320,9 +360,17 @@ def mim_array():
             middle = plate.center().y
             block.wire("met4", db.DBox(min(x, plate.left), middle - STUB_WIDTH / 2, max(x, plate.right), middle + STUB_WIDTH / 2))
     block.lines = [[net, db.DBox(x - LINE_WIDTH / 2, -MIM_GAP / 2, x + LINE_WIDTH / 2, height + MIM_GAP / 2)] for x, net in gaps]
-    block.plates = db.DBox(0, 0, columns * pitch_x - MIM_GAP, height)
+    # The bottom plates reach out to within 0.2 um of the two outer lines, where the extracted capacitance of
+    # outp's three lines to vss equals that of outn's two.
+    block.plates = db.DBox(-PLATE_REACH, 0, columns * pitch_x - MIM_GAP + PLATE_REACH, height)
     for _, line in block.lines:
         block.box += line
+
+    # The lines end on buses of their own above the array, outside every well. A strap takes each bus up to
+    # the cascodes.
+    base = height + MIM_GAP / 2 + CLEAR
+    for index, net in enumerate(["vss", "outp", "vss", "outn", "vss"]):
+        block.box += block.bus(net, db.DBox(gaps[0][0], base + index * BUS_PITCH, gaps[-1][0], base + index * BUS_PITCH + BUS_WIDTH))
     return block
 
 
@@ -338,7 +386,8 @@ def cmfb_amplifier():
 
     pairs = [dummy(kind, finger, SENSE_L, "vss", 2), pair("ta", "senp"), pair("tb", "senn"), dummy(kind, finger, SENSE_L, "vss", 2)]
     tails = interleave({"ta": ["ibn"] * CMFB_TAIL_UNITS, "tb": ["ibn"] * CMFB_TAIL_UNITS}, 1)[0]
-    lower = mos_block([pairs, unit_row("nfet_01v8", TAIL_W, TAIL_L, "vss", tails)], "p")
+    lower = mos_block([pairs, unit_row("nfet_01v8", TAIL_W, TAIL_L, "vss", tails)], "p",
+                      orders=[["sense", "cmfb", "vss", "ta", "tb", "vss"]], gate_orders=[["vss", "senp", "vcm", "senn", "vss"]])
 
     kind, finger = "pfet_01v8_lvt", CMFB_CAS_W / CMFB_CAS_FINGERS
     cascodes = [dummy(kind, finger, CMFB_CAS_L, "vdd"),
@@ -351,12 +400,13 @@ def cmfb_amplifier():
 
 
 def bias():
-    """Bias diodes and replicas, pcas generator, enable inverter, clamps and decaps."""
+    """Bias diodes and replicas, pcas generator, enable and precharge inverters, clamps and decaps."""
     diodes = interleave({"nrep": ["ibn"] * NDIODE_UNITS, "pcas": ["ibn"] * SINK_UNITS}, 1)[0]
     others = [segment("nfet_01v8_lvt", NREP_W / NREP_FINGERS, NREP_L, alternating("nrep", "ibn", NREP_FINGERS), ["vcm"] * NREP_FINGERS),
               segment("nfet_01v8", DECAP_W, DECAP_L, ["vss", "vss"], ["ibn"]),
               segment("nfet_01v8", ENN_W, EN_L, ["vss", "en_b"], ["en"], "bar"),
-              segment("nfet_01v8", CLAMP_W, CLAMP_L, ["vss", "ibn"], ["en_b"], "bar")]
+              segment("nfet_01v8", CLAMP_W, CLAMP_L, ["vss", "ibn"], ["en_b"], "bar"),
+              segment("nfet_01v8", INV_W, INV_L, ["vss", "pre_b"], ["pre"])]
     lower = mos_block([others, unit_row("nfet_01v8", NDIODE_W, NDIODE_L, "vss", diodes)], "p")
 
     diodes = interleave({"prep": ["ibp"] * PDIODE_UNITS}, 1)[0]
@@ -364,18 +414,22 @@ def bias():
     others += [segment("pfet_01v8_lvt", PREP_W / PREP_FINGERS, PREP_L, alternating("prep", "ibp", PREP_FINGERS), ["pcas"] * PREP_FINGERS),
               segment("pfet_01v8", DECAP_W, DECAP_L, ["vdd", "vdd"], ["ibp"]),
               segment("pfet_01v8", DECAP_W, DECAP_L, ["vdd", "vdd"], ["pcas"]),
-              segment("pfet_01v8", ENP_W, EN_L, ["vdd", "en_b"], ["en"], "bar")]
+              segment("pfet_01v8", ENP_W, EN_L, ["vdd", "en_b"], ["en"], "bar"),
+              segment("pfet_01v8", INV_W, INV_L, ["vdd", "pre_b"], ["pre"])]
     others += [segment("pfet_01v8", CLAMP_W, CLAMP_L, ["vdd", net], ["en"], "bar") for net in ("ibp", "pcas", "cmfb")]
     upper = mos_block([unit_row("pfet_01v8_lvt", PDIODE_W, PDIODE_L, "vdd", diodes), others], "n")
     return lower, upper
 
 
 def precharge():
-    """Transmission gates sharing their vcm strip, and the inverter that drives pre_b."""
-    lower = mos_block([[segment("nfet_01v8_lvt", SWITCH_N_W, SWITCH_N_L, ["outp", "vcm", "outn"], ["pre"] * 2, "bar"),
-                        segment("nfet_01v8", INV_W, INV_L, ["vss", "pre_b"], ["pre"])]], "p")
-    upper = mos_block([[segment("pfet_01v8_lvt", SWITCH_P_W, SWITCH_P_L, ["outp", "vcm", "outn"], ["pre_b"] * 2, "bar"),
-                        segment("pfet_01v8", INV_W, INV_L, ["vdd", "pre_b"], ["pre"])]], "n")
+    """Transmission gates sharing their vcm strip, between dummies of their own size, so that both outputs have
+    the same neighbours. The inverter that drives pre_b sits in the bias rows."""
+    kind, w, l = "nfet_01v8_lvt", SWITCH_N_W, SWITCH_N_L
+    lower = mos_block([[dummy(kind, w, l, "vss"), segment(kind, w, l, ["outp", "vcm", "outn"], ["pre"] * 2, "bar"), dummy(kind, w, l, "vss")]],
+                      "p", orders=[["vss", "outp", "vcm", "outn", "vss"]])
+    kind, w, l = "pfet_01v8_lvt", SWITCH_P_W, SWITCH_P_L
+    upper = mos_block([[dummy(kind, w, l, "vdd"), segment(kind, w, l, ["outp", "vcm", "outn"], ["pre_b"] * 2, "bar"), dummy(kind, w, l, "vdd")]],
+                      "n", orders=[["vdd", "vss", "outp", "vcm", "outn", "vss", "vdd"]])
     return lower, upper
 
 
@@ -396,7 +450,7 @@ def enclose(block):
 def shift(block, vector):
     moved = Block(block.ring, block.reach)
     moved.add(block, vector)
-    for name in ("sides", "edges", "lines", "plates", "dummies"):
+    for name in ("sides", "edges", "lines", "plates", "dummies", "gap"):
         if hasattr(block, name):
             value = getattr(block, name)
             if name == "lines":
@@ -416,6 +470,27 @@ def tracks(spans):
         track = next((index for index, end in enumerate(ends) if end + TRUNK_PITCH < bottom), len(ends))
         ends[track:track + 1] = [top]
         chosen[net] = track
+    return chosen
+
+
+def channel(spans):
+    """Tracks of one channel, from the blocks outward: the trunks of each p/n pair between vss shields, then the
+    other nets. Both trunks of a pair take the pair's whole span, so that every bus crossing one crosses both,
+    and the shields take the channel's."""
+    pairs = {}
+    for plus, minus in PAIRS:
+        if plus in spans and minus in spans:
+            pairs[plus] = spans[plus] = spans[minus] = (min(spans[plus][0], spans[minus][0]), max(spans[plus][1], spans[minus][1]))
+    slots = tracks(pairs)
+    count = max(slots.values(), default=-1) + 1
+    chosen = {"vss": list(range(0, 4 * count + 1, 2))}
+    for plus, minus in PAIRS:
+        if plus in slots:
+            chosen[plus], chosen[minus] = [4 * slots[plus] + 1], [4 * slots[plus] + 3]
+    others = {net: span for net, span in spans.items() if net not in chosen}
+    chosen.update({net: [4 * count + 1 + track] for net, track in tracks(others).items()})
+    bottom, top = min(span[0] for span in spans.values()), max(span[1] for span in spans.values())
+    spans["vss"] = (bottom, top)
     return chosen
 
 
@@ -458,9 +533,9 @@ def build(path):
         for bottom, upper, box in block.vias:
             devices.via_stack(layout, top, bottom, upper, box)
 
-    # MIM top plates up to the cascodes' drain buses, bottom plates down to a vss bus of the tails
+    # MIM top plates up to their buses, bottom plates down to a vss bus of the tails
     for net, line in mim.lines:
-        bus = min((box for name, box in cascodes.buses if name == net and box.bottom > line.top), key=lambda box: box.bottom)
+        bus = next(box for name, box in mim.buses if name == net)
         shapes.setdefault("met4", db.Region()).insert(db.DBox(line.left, line.bottom, line.right, bus.top).to_itype(layout.dbu))
         devices.via_stack(layout, top, "met2", "met4", db.DBox(line.left, bus.bottom, line.right, bus.top))
     bus = max((box for name, box in tails.buses if name == "vss"), key=lambda box: box.top)
@@ -475,8 +550,25 @@ def build(path):
         for end in ends:
             shapes.setdefault("met1", db.Region()).insert(db.DBox(end.left, min(end.bottom, edge.bottom), end.right, max(end.top, edge.top)).to_itype(layout.dbu))
 
+    # Load drains are strapped on met3 through the middle of the cascode row, and the cascodes' drains down to
+    # the MIM's buses, each pair mirrored about the middle. Neither leaves the row for the channels.
+    middle = cascodes.gap.center().x
+    straps = [(net, middle + (index - (len(STRAPS) - 1) / 2) * TRUNK_PITCH, placed[:len(loads)]) for index, net in enumerate(STRAPS)]
+    straps += [(net, middle + sign * (len(STRAPS) + 1) / 2 * TRUNK_PITCH, [cascodes, mim]) for net, sign in (("outp", -1), ("outn", 1))]
+    for net, x, blocks in straps:
+        buses = [box for block in blocks for name, box in block.buses if name == net]
+        strap = db.DBox(x - TRUNK_WIDTH / 2, min(box.bottom for box in buses), x + TRUNK_WIDTH / 2, max(box.top for box in buses))
+        shapes.setdefault("met3", db.Region()).insert(strap.to_itype(layout.dbu))
+        for box in buses:
+            devices.via_stack(layout, top, "met2", "met3", db.DBox(strap.left, box.bottom, strap.right, box.top))
+    local = [(cascodes, net) for net in ("outp", "outn")] + [(block, net) for block in placed[:len(loads)] for net in STRAPS]
+    for block, net in local:
+        for name, box in block.buses:
+            if name == net:
+                shapes.setdefault("met2", db.Region()).insert(box.to_itype(layout.dbu))
+
     # trunks in the channels on either side, buses stretched out to them
-    entries = [(block.reach, entry) for block in placed for entry in block.buses]
+    entries = [(block.reach, entry) for block in placed for entry in block.buses if (block, entry[0]) not in local]
     count, sides = {}, {}
     for _, (net, _) in entries:
         count[net] = count.get(net, 0) + 1
@@ -489,13 +581,14 @@ def build(path):
     edges = {"left": (min(block.box.left for block in placed) - CHANNEL_GAP, -1),
              "right": (max(block.box.right for block in placed) + CHANNEL_GAP, 1)}
 
-    # One full-width bus links the two trunks of a net; every other bus goes to its nearer channel.
+    # One full-width bus links the two trunks of a net; every other bus goes to its nearer channel. A vss bus
+    # goes to both, so that it shields its neighbours all the way out.
     reaches, linked = [], set()
     for reach, (net, box) in entries:
         wanted = sides.get(net, set())
         if reach != "full":
             wanted = wanted & {reach}
-        elif len(wanted) > 1 and net in linked:
+        elif len(wanted) > 1 and net in linked and net != "vss":
             wanted = {"left" if box.left - edges["left"][0] < edges["right"][0] - box.right else "right"}
         elif len(wanted) > 1:
             linked.add(net)
@@ -509,16 +602,18 @@ def build(path):
             if side in wanted:
                 low, high = spans.get(net, (box.bottom, box.top))
                 spans[net] = (min(low, box.bottom), max(high, box.top))
-        for net, track in tracks(spans).items():
-            x = edge + sign * track * TRUNK_PITCH
-            trunks[net, side] = db.DBox(x - TRUNK_WIDTH / 2, spans[net][0], x + TRUNK_WIDTH / 2, spans[net][1])
-            shapes.setdefault("met3", db.Region()).insert(trunks[net, side].to_itype(layout.dbu))
+        for net, chosen in channel(spans).items():
+            trunks[net, side] = []
+            for track in chosen:
+                x = edge + sign * track * TRUNK_PITCH
+                trunks[net, side].append(db.DBox(x - TRUNK_WIDTH / 2, spans[net][0], x + TRUNK_WIDTH / 2, spans[net][1]))
+                shapes.setdefault("met3", db.Region()).insert(trunks[net, side][-1].to_itype(layout.dbu))
     for wanted, (_, entry) in zip(reaches, entries):
         net, box = entry
         for side in wanted:
-            trunk = trunks[net, side]
-            entry[1] = box = box + db.DBox(trunk.left, box.bottom, trunk.right, box.top)
-            devices.via_stack(layout, top, "met2", "met3", db.DBox(trunk.left, box.bottom, trunk.right, box.top))
+            for trunk in trunks[net, side]:
+                entry[1] = box = box + db.DBox(trunk.left, box.bottom, trunk.right, box.top)
+                devices.via_stack(layout, top, "met2", "met3", db.DBox(trunk.left, box.bottom, trunk.right, box.top))
         shapes.setdefault("met2", db.Region()).insert(box.to_itype(layout.dbu))
 
     # rings tied to their rail where its buses cross them
