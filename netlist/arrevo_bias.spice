@@ -67,7 +67,7 @@ xpo24 ibn2 pgate pout2mid vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.
 
 * ngate
 xngdet ngdet ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at the final ngate, well above the pull-up
-xngpu ngdet sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.3 to 1 uA over the corners
+xngpu ngdet sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.4 to 1.1 uA over the corners; the kit has no valid ss model at L = 20
 xngclamp ngdet sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the detector low in power-down
 xngip ngkick ngdet vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 1 um against leakage in power-down
 xngin ngkick ngdet vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L = 1 um against leakage in power-down
