@@ -47,3 +47,17 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 ## Testbench scripting
 
 **A nested foreach in the headroom testbench probed devices that did not exist.** In an ngspice control block `$part.$device` expanded the first variable to nothing. The testbench writes `{$part}.{$device}` instead.
+
+## Drawn section
+
+**Extraction added about 400 fF to each output node through the MIM top plates.** The first MIM unit covered its whole top plate with met4 over a via3 array, and Magic counted that met4 against the met3 bottom plate as wiring capacitance, although the capm between them shields it. Each unit now has its top plate contacted along one met4 strip through its middle, which brought outp and outn from 544 fF to 137 fF to vss.
+
+**The cutoff fell about 4% once the section was extracted.** The extracted wiring and the wider cascodes of the headroom repair loaded the integrating nodes. The MIM units went from 29 to 28.5 um a side, which puts the filter's cutoff at 0.362 to 0.615 MHz over corners and temperatures (3.3% and 5.4% inside the specification's window) and the section's own -3 dB point at 0.297 to 0.496 MHz (7.8% and 3.0% inside its window). The two rows cannot both be centred, because the section's window assumes Q = 1 and the loaded filter has about 0.9 dB of peaking (Q near 0.93), so its cutoff is about 1.22 f0 rather than 1.272 f0. The MIM size balances the two tightest ends, the filter's slow end and the section's fast end.
+
+**Ripple rejection fell from 190 dB to 61 dB without mismatch on the extracted section.** The first wiring ran rail buses beside one side of a pair only, so A's and B's load drains, the transconductors' sources and the outputs saw up to 12 fF more coupling to vdd, pcas or cmfb on one side than on the other. The load-drain nodes matter most, because the cascode passes what is injected there straight to the output. Each p/n pair is now routed mirror-symmetric, with vss shields between the trunks and the rail trunks outside the last shield, and the ripple testbench gives 109 dB at both ripple frequencies with no mismatch (tt).
+
+**Magic's latch-up rule failed with several rows in one guard ring.** Taps were too far from the inner rows' diffusion. Every row of devices now has its own ring.
+
+## Bias block
+
+**The ngate kicker's pull-up sat on an invalid model bin.** A pfet_01v8 of 0.42/20 um has a negative Pclm at the ss corner, which ngspice rejects as fatal unless model checks are switched off, as signoff's start-up file does. The device is now 0.42/16, which every corner accepts. A scan of every MOS size in the netlists at all five process corners and at -40, 27 and 85 C found no other size with that fault.
