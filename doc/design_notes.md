@@ -54,7 +54,7 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **The cutoff fell about 4% once the section was extracted.** The extracted wiring and the wider cascodes of the headroom repair loaded the integrating nodes. The MIM units went from 29 to 28.5 um a side, which puts the filter's cutoff at 0.362 to 0.615 MHz over corners and temperatures (3.3% and 5.4% inside the specification's window) and the section's own -3 dB point at 0.297 to 0.496 MHz (7.8% and 3.0% inside its window). The two rows cannot both be centred, because the section's window assumes Q = 1 and the loaded filter has about 0.9 dB of peaking (Q near 0.93), so its cutoff is about 1.22 f0 rather than 1.272 f0. The MIM size balances the two tightest ends, the filter's slow end and the section's fast end.
 
-**Ripple rejection fell from 190 dB to 61 dB without mismatch on the extracted section.** The first wiring ran rail buses beside one side of a pair only, so A's and B's load drains, the transconductors' sources and the outputs saw up to 12 fF more coupling to vdd, pcas or cmfb on one side than on the other. The load-drain nodes matter most, because the cascode passes what is injected there straight to the output. Each p/n pair is now routed mirror-symmetric, with vss shields between the trunks and the rail trunks outside the last shield, and the ripple testbench gives 109 dB at both ripple frequencies with no mismatch (tt).
+**Ripple rejection fell from 190 dB to 61 dB without mismatch on the extracted section.** The first wiring ran rail buses beside one side of a pair only, so A's and B's load drains, the transconductors' sources and the outputs saw up to 12 fF more coupling to vdd, pcas or cmfb on one side than on the other. The load-drain nodes matter most, because the cascode passes what is injected there straight to the output. Each p/n pair is now routed mirror-symmetric, with vss shields between the trunks and the rail trunks outside the last shield, and the ripple testbench with no mismatch at tt now gives 109.8 dB at 200 kHz and 109.1 dB at 2.8 MHz (`signoff sim signoff/arrevo.toml ripple --corner tt --samples 0`, extracted section).
 
 **Magic's latch-up rule failed with several rows in one guard ring.** Taps were too far from the inner rows' diffusion. Every row of devices now has its own ring.
 
