@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/arrevo.toml
 
-.PHONY: all setup test test-tools function signoff clean
+.PHONY: all setup test test-tools function signoff datasheet-plots clean
 
 all: build/sequencer.vvp build/gds/arrevo_section.gds
 
@@ -14,6 +14,7 @@ build/gds/arrevo_section.gds: layout/arrevo_section.py layout/devices.py
 	$(PYTHON_EXE) layout/arrevo_section.py $@
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 test: test-tools test-rtl
 
@@ -30,6 +31,18 @@ function: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet curves, from their own runs of the benches
+PLOT_RUNS := build/plots
+datasheet-plots: all
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) ac --corner $$corner --out $(PLOT_RUNS)/ac_$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
+	signoff sim $(CONFIG) sfdr --corner tt --out $(PLOT_RUNS)/sfdr_tt
+	$(PYTHON) tools/datasheet_plots.py --runs $(PLOT_RUNS) --out doc \
+	  --label "commit $$(git describe --always --dirty), $$(date -u +%F)"
 
 clean:
 	rm -rf build spec

@@ -37,5 +37,8 @@ meas ac f3db when response_db=corner_db fall=last
 let f3db_mhz = f3db/1e6
 let peaking_db = peak_db - passband_db
 print f3db_mhz peaking_db
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt response_db
 .endc
 .end

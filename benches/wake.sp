@@ -32,7 +32,7 @@ cadcn outn 0 1p
 * The bias lines are read by net name, so the deck runs on the extracted section too. PMOS lines
 * are read against the rail, since their source-gate voltage sets the current.
 .control
-save v(wake) v(ready) v(pre) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(vcmsrc) v(rail)
+save v(wake) v(en) v(ready) v(pre) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(vcmsrc) v(rail)
 save v(xdut.xcore.ibn1) v(xdut.xcore.ibn2) v(xdut.xcore.ibp1) v(xdut.xcore.ibp2)
 save v(xdut.xcore.xs1.pcas) v(xdut.xcore.xs2.pcas) v(xdut.xcore.xs1.cmfb) v(xdut.xcore.xs2.cmfb)
 tran 5n 30u 0 20n
@@ -80,5 +80,8 @@ foreach line line1 line2 line3 line4 line5 line6 line7 line8
 end
 
 print t_ready_us t_release_us cm_error_mv diff_error_mv diff_final_mv cm_excursion_mv bias_settled_pct
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(wake) v(en) v(pre) v(ready) v(outp) v(outn) v(vcmsrc)
 .endc
 .end

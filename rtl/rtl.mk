@@ -1,8 +1,10 @@
-# Wake-up sequencer: d_cosim module and testbench
+# Wake-up sequencer: d_cosim module and testbenches
 
 SEQUENCER_RTL := rtl/arrevo_sequencer.sv
 SEQUENCER_COSIM := rtl/arrevo_sequencer_cosim.sv
 SEQUENCER_TB := tb/arrevo_sequencer_tb.sv
+FILTER_MODEL := model/arrevo_filter_model.sv
+SEQUENCER_MODEL_TB := tb/arrevo_sequencer_model_tb.sv
 
 build/sequencer.vvp: $(SEQUENCER_RTL) $(SEQUENCER_COSIM)
 	@mkdir -p $(@D)
@@ -12,9 +14,19 @@ build/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o build/sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_TB)
 
-# vvp exits 0 even when checks fail, so the closing line decides
-.PHONY: test-rtl
-test-rtl: build/sequencer_tb.vvp
+build/sequencer_model_tb.vvp: $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/sequencer_model_tb.vvp $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB)
+
+# vvp exits 0 even when checks fail, so the closing lines decide
+.PHONY: test-rtl test-rtl-model
+test-rtl-model: build/sequencer_model_tb.vvp
+	vvp -n build/sequencer_model_tb.vvp > build/sequencer_model_tb.log; status=$$?; \
+	  cat build/sequencer_model_tb.log; \
+	  test $$status -eq 0 && grep -Eq '^failures = 0$$' build/sequencer_model_tb.log && \
+	  grep -Eq '^unknown_outputs = 0$$' build/sequencer_model_tb.log
+
+test-rtl: build/sequencer_tb.vvp test-rtl-model
 	vvp -n build/sequencer_tb.vvp > build/sequencer_tb.log; status=$$?; \
 	  cat build/sequencer_tb.log; \
 	  test $$status -eq 0 && grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/sequencer_tb.log

@@ -1,0 +1,91 @@
+// Real-number model of the Arrevo filter for the chip's simulations. Section 1 integrates the
+// input against the output, section 2 is a lossy integrator, and the pair is advanced in discrete
+// time with a fixed step. Supply ripple enters both integrating nodes as a current that mismatch
+// lets through: a conductive part and a capacitive part, each scaled to the node's capacitance.
+// Precharge holds both nodes at zero (outputs at vcm), and en starts and stops the bias.
+
+`timescale 1ns / 1ps
+
+module arrevo_filter_model #(
+    // typical design values, tt at 27 C; the model bench replaces them at each corner
+    parameter real F0Hz = 368.0e3,
+    parameter real Q = 1.0,
+    parameter real PassbandGain = 1.0,
+
+    // ripple path: dv1/dt gets Ripple1PerS * dvdd + Ripple1Feed * d(dvdd)/dt, and likewise node 2
+    parameter real Ripple1PerS = 0.0,
+    parameter real Ripple1Feed = 0.0,
+    parameter real Ripple2PerS = 0.0,
+    parameter real Ripple2Feed = 0.0,
+
+    parameter real BiasTauNs = 400.0,
+    parameter real SupplyTauNs = 20000.0,
+    parameter real ActiveCurrentA = 173.0e-6,
+    parameter real LeakageCurrentA = 1.0e-9,
+
+    // 2 ns is 50 steps per period at 10 MHz, the highest ripple frequency
+    parameter real StepNs = 2.0
+) (
+    input  real  vdd,
+    input  real  inp,
+    input  real  inn,
+    input  real  vcm,
+    input  logic en,
+    input  logic pre,
+    output real  outp,
+    output real  outn,
+    output real  idd
+);
+
+  localparam real Pi = 3.141592653589793;
+  localparam real Step = StepNs * 1.0e-9;
+
+  // section rates, w0 = sqrt(w1 * w2) and Q = sqrt(w1 / w2)
+  localparam real Omega1 = 2.0 * Pi * F0Hz * Q;
+  localparam real Omega2 = 2.0 * Pi * F0Hz / Q;
+
+  real node1 = 0.0;
+  real node2 = 0.0;
+  real bias = 0.0;
+  real supply_mean;
+  real supply_last;
+  real supply_dev;
+  real supply_slope;
+  real input_diff;
+  bit  started = 1'b0;
+
+  always #(StepNs) begin
+    if (!started) begin
+      supply_mean = vdd;
+      supply_last = vdd;
+      started = 1'b1;
+    end
+
+    // supply deviation from its running mean
+    supply_mean  = supply_mean + (vdd - supply_mean) * StepNs / SupplyTauNs;
+    supply_dev   = vdd - supply_mean;
+    supply_slope = (vdd - supply_last) / Step;
+    supply_last  = vdd;
+
+    // bias start-up
+    if (en) bias = bias + (1.0 - bias) * StepNs / BiasTauNs;
+    else bias = 0.0;
+
+    input_diff = PassbandGain * (inp - inn);
+
+    if (pre) begin
+      node1 = 0.0;
+      node2 = 0.0;
+    end else begin
+      node1 = node1 + Step * bias * (Omega1 * (input_diff - node2)
+                                     + Ripple1PerS * supply_dev + Ripple1Feed * supply_slope);
+      node2 = node2 + Step * bias * (Omega2 * (node1 - node2)
+                                     + Ripple2PerS * supply_dev + Ripple2Feed * supply_slope);
+    end
+  end
+
+  assign outp = vcm + 0.5 * node2;
+  assign outn = vcm - 0.5 * node2;
+  assign idd  = en ? ActiveCurrentA : LeakageCurrentA;
+
+endmodule
