@@ -15,6 +15,7 @@ build/gds/arrevo_section.gds: layout/arrevo_section.py layout/devices.py
 
 include rtl/rtl.mk
 include flow/flow.mk
+include model/model.mk
 
 test: test-tools test-rtl
 

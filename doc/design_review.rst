@@ -96,16 +96,16 @@ are carried into those parts.
      - row cutoff on the extracted section; row headroom of the crossings configuration
    * - every corner: the model row has no mismatch samples, so a model fed from a plain block simulation sees a symmetric filter and no ripple path
      - serious
-     - The model's bench takes the supply-to-differential transfer from its own decks with the fixed seeds 1 to 10 of the ripple row.
-     - the model's bench (not built yet, listed in the pending list)
+     - The model's bench takes the supply-to-differential transfer from its own decks with the fixed seeds 1 to 10 of the ripple row, fits the model's ripple path to the seed with the largest transfer at 200 kHz, and compares the model with that seed's transient at 200 kHz and 2.8 MHz.
+     - row model_cutoff_agreement (the model bench prints ripple_error_db_200k and ripple_error_db_2m8 beside it); ``make model-sweep``
    * - a dropped degeneration segment in the section's schematic moves no simulated figure once the section is extracted, and a bias current slip moves Gm little
      - moderate
-     - Circuit faults are planted in blocks that stay schematic and are large enough to cross a row. The first is a power-down clamp of the bias block joined to the wrong gate line. Slips in the section are layout faults, caught by LVS.
-     - planted faults fault_circuit (row powerdown_current) and fault_layout (LVS of the section configuration)
+     - Circuit faults are planted in blocks that stay schematic and are large enough to cross a row: a power-down clamp of the bias block joined to the wrong gate line, and section 1's balance MIMs left out of the top level. Slips in the section are layout faults, caught by LVS.
+     - planted faults fault_circuit (row powerdown_current), fault_circuit_model (row model_cutoff_agreement) and fault_layout (LVS of the section configuration)
    * - ff, 85 C, sequencer asleep: the hold corner's library ff_n40C_1v95 gives about 0.1 nA of leakage against about 70 nA at 85 C
      - moderate
-     - The datasheet takes the sequencer's leakage from ff_100C_1v95, stated at 100 C, or from ngspice on the routed netlist.
-     - the sequencer's flow and the datasheet (not built yet, listed in the pending list)
+     - The flow script reads the routed sequencer's leakage with ff_100C_1v95 loaded alone and states it at 100 C. It gives 729 nW (374 nA at 1.95 V), five times the estimate, while ff_n40C_1v95 gives 0.47 nW on the same netlist.
+     - the flow bench's leakage_nw and leakage_na; the datasheet
    * - ss or fs, 1.62 V, 85 C with the SFDR tone: the signal swing near f0 and the ripple trough eat the cascodes' 50 mV of margin
      - moderate
      - The loads' and cascodes' saturation voltages now leave at least 40 mV on each device in the operating point at every crossing (62 mV worst, at fs, 1.62 V, 85 C).
@@ -113,4 +113,4 @@ are carried into those parts.
    * - ss, 1.62 V, 85 C (slowest cutoff): 40 cycles after release leave 0.76 mV of ideal settling error on a 100 mV step, and the wake rows ran only at -40 C
      - moderate
      - The wake rows run at -40, 27 and 85 C at every corner, and ready comes 44 cycles after release, 62 cycles (7.75 us) after wake.
-     - rows wake_time, wake_common_mode and wake_differential; the sequencer's bench around the model at 0.35 MHz (not built yet)
+     - rows wake_time, wake_common_mode and wake_differential; row sequencer_bench (the sequencer's bench around the model at 0.35 MHz and Q = 1, which catches a ready count cut from 44 to 40)

@@ -7,19 +7,20 @@
 `timescale 1ns / 1ps
 
 module arrevo_filter_model #(
-    // typical design values, tt at 27 C; the model bench replaces them at each corner
-    parameter real F0Hz = 368.0e3,
-    parameter real Q = 1.0,
-    parameter real PassbandGain = 1.0,
+    // typical design values: the model bench's figures for the extracted filter at tt and 27 C.
+    // The bench replaces them at each corner.
+    parameter real F0Hz = 378.94e3,
+    parameter real Q = 0.9209,
+    parameter real PassbandGain = 0.9739,
 
     // ripple path: dv1/dt gets Ripple1PerS * dvdd + Ripple1Feed * d(dvdd)/dt, and likewise node 2
-    parameter real Ripple1PerS = 0.0,
+    parameter real Ripple1PerS = 358.0,
     parameter real Ripple1Feed = 0.0,
-    parameter real Ripple2PerS = 0.0,
-    parameter real Ripple2Feed = 0.0,
+    parameter real Ripple2PerS = 590.8,
+    parameter real Ripple2Feed = 1.121e-5,
 
     parameter real BiasTauNs = 400.0,
-    parameter real SupplyTauNs = 20000.0,
+    parameter real SupplyTauNs = 200000.0,
     parameter real ActiveCurrentA = 173.0e-6,
     parameter real LeakageCurrentA = 1.0e-9,
 

@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+"""Arrevo's real-number model against its transistors at one corner."""
+
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import numpy as np  # noqa: E402
+
+import model_fit  # noqa: E402
+import model_sim  # noqa: E402
+from model_fit import MeasurementError  # noqa: E402
+
+SEEDS = range(1, 11)
+RIPPLE_CHECKS = {"200k": 200e3, "2m8": 2.8e6}
+WORST_AT_HZ = 200e3
+WORKERS = 2
+SPICE_TIMEOUT_S = 1200
+LOW_HZ = 1e3
+ADC_LOAD = "1p"
+
+MODEL_STEP_NS = 2.0
+SUPPLY_TAU_NS = 200000.0
+CUTOFF_POINTS = (0.94, 0.97, 1.0, 1.03, 1.06)
+PASSBAND_HZ = 10e3
+INPUT_VPP = 0.2
+RIPPLE_VPP = 0.02
+SETTLE_S = 40e-6
+RIPPLE_WINDOW_S = 10e-6
+
+# The model's running mean of vdd settles far slower than the transistors' 10 us before their
+# window, so the model's sawtooth window starts later.
+RIPPLE_SETTLE_S = 200e-6
+
+
+# Decks
+
+def read(path):
+    try:
+        return pathlib.Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path} ({error})") from None
+
+
+def replace_once(text, pattern, replacement, what):
+    result, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise MeasurementError(f"{what}: found {count} times, expected once")
+    return result
+
+
+def mismatch_header(header, seed):
+    """The corner's header with mismatch on and the seed of ripple sample `seed`."""
+    header = replace_once(header, r"^\.param MC_MM_SWITCH=\S+\s*$", ".param MC_MM_SWITCH=1",
+                          "MC_MM_SWITCH in the header")
+    return replace_once(header, r"^\.option seed=\S+\s*$", f".option seed={seed}", "seed option in the header")
+
+
+def header_settings(header):
+    """The header's .param and .temp lines, repeated after a bench body that sets vdd itself."""
+    pattern = r"\.(param (vdd|MC_|corner_factor|process_mc|mismatch)|temp )"
+    return [line for line in header.splitlines() if re.match(pattern, line)]
+
+
+class Bench:
+    """A testbench of benches/ as this run's own circuit: includes made absolute, control split off."""
+
+    def __init__(self, name):
+        lines = read(ROOT / "benches" / f"{name}.sp").splitlines()[1:]
+        self.circuit, self.control, inside = [], [], False
+        for line in lines:
+            if line.strip().lower() == ".control":
+                inside = True
+            elif line.strip().lower() == ".endc":
+                inside = False
+            elif inside:
+                self.control.append(line)
+            elif line.strip().lower() == ".end":
+                continue
+            elif line.startswith(".include ../netlist/"):
+                self.circuit.append(f".include {ROOT / 'netlist' / line.split('/')[-1]}")
+            elif line.startswith(".include fixture.spice"):
+                self.circuit.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
+            elif line.startswith(".include"):
+                raise MeasurementError(f"benches/{name}.sp: unexpected include {line!r}")
+            else:
+                self.circuit.append(line)
+        if not self.control:
+            raise MeasurementError(f"benches/{name}.sp has no control section")
+
+
+def deck(title, header, netlist, body, control, settings):
+    return "\n".join([title, header.rstrip(), f".include {netlist}", *body,
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      *control, ".endc", *settings, ".end", ""])
+
+
+# The top level's loads on the integrating nodes as the design intends them: the balance MIM on
+# each of section 1's outputs and the wire estimates. They are stated here rather than read from the
+# top-level netlist, so a slip in those lines shows as a cutoff error of the model.
+TOP_LOADS = [
+    ".subckt model_top_loads vss midp midn outp outn",
+    "xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
+    "xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
+    "cwmp midp vss 40f",
+    "cwmn midn vss 40f",
+    "cwop outp vss 40f",
+    "cwon outn vss 40f",
+    ".ends model_top_loads",
+]
+
+
+def block_circuit(tag, section1, section2, nodes):
+    """Bias, both sections and the top-level loads. sectionN gives (A+, A-, B+, B-, out+, out-)."""
+    midp, midn, outp, outn = nodes
+    lines = [f"* {tag}",
+             f"xref_{tag} refrail iref_{tag} bench_iref",
+             f"rcm_{tag} vcmsrc vcm_{tag} 1k",
+             f"xbias_{tag} rail 0 iref_{tag} en ibn1_{tag} ibp1_{tag} ibn2_{tag} ibp2_{tag} arrevo_bias"]
+    for index, pins in ((1, section1), (2, section2)):
+        a_p, a_n, b_p, b_n, o_p, o_n = pins
+        lines.append(f"xs{index}_{tag} rail 0 {a_p} {a_n} {b_p} {b_n} {o_p} {o_n} {o_p} {o_n} vcm_{tag} "
+                     f"ibn{index}_{tag} ibp{index}_{tag} en pre arrevo_section")
+    lines.append(f"xloads_{tag} 0 {midp} {midn} {outp} {outn} model_top_loads")
+    return lines
+
+
+def block_deck(header, netlist):
+    """Transconductance of every transconductor with its outputs held, and each node in its place.
+
+    Circuits a and b hold the section outputs at 0.9 V through 0 V sources and drive one input pair
+    of each section. Circuit n1 drives section 1 open loop into its loads (balance MIMs, wires,
+    section 2's A inputs). Circuit n2 drives section 2 as the lossy integrator it is, into the ADC,
+    its wires and section 1's B inputs.
+    """
+    body = [".include " + str(ROOT / "benches" / "fixture.spice"), *TOP_LOADS,
+            "vrail rail 0 {vdd}", "vref refrail 0 {vdd}", "vcm vcmsrc 0 0.9", "vquiet quiet 0 0.9",
+            "vhi hi 0 {vdd}", "xen rail hi en bench_buffer", "xpre rail 0 pre bench_buffer",
+            "vdrivep drivep 0 dc 0.9 ac 0.5", "vdriven driven 0 dc 0.9 ac 0.5 180"]
+    for tag, first, second in (("a", ("drivep", "driven", "quiet", "quiet"), ("quiet", "quiet", "drivep", "driven")),
+                               ("b", ("quiet", "quiet", "drivep", "driven"), ("drivep", "driven", "quiet", "quiet"))):
+        nodes = (f"h1p_{tag}", f"h1n_{tag}", f"h2p_{tag}", f"h2n_{tag}")
+        body += block_circuit(tag, (*first, *nodes[:2]), (*second, *nodes[2:]), nodes)
+        body += [f"vh{index}{side}_{tag} h{index}{side}_{tag} quiet 0" for index in (1, 2) for side in "pn"]
+    for tag, first_inputs, second_inputs in (("n1", ("drivep", "driven"), ("m1p_n1", "m1n_n1")),
+                                             ("n2", ("quiet", "quiet"), ("drivep", "driven"))):
+        midp, midn, outp, outn = f"m1p_{tag}", f"m1n_{tag}", f"o2p_{tag}", f"o2n_{tag}"
+        # section 1's B inputs: quiet while section 1 is measured, section 2's output otherwise
+        feedback = ("quiet", "quiet") if tag == "n1" else (outn, outp)
+        body += block_circuit(tag, (*first_inputs, *feedback, midp, midn),
+                              (*second_inputs, outn, outp, outp, outn), (midp, midn, outp, outn))
+        body += [f"cadcp_{tag} {outp} 0 {ADC_LOAD}", f"cadcn_{tag} {outn} 0 {ADC_LOAD}"]
+    control = ["ac dec 40 1k 10meg",
+               "let drive = v(drivep) - v(driven)",
+               "let gm_a1 = (i(vh1p_a) - i(vh1n_a))/2/drive",
+               "let gm_b2 = (i(vh2p_a) - i(vh2n_a))/2/drive",
+               "let gm_b1 = (i(vh1p_b) - i(vh1n_b))/2/drive",
+               "let gm_a2 = (i(vh2p_b) - i(vh2n_b))/2/drive",
+               "let h1 = (v(m1p_n1) - v(m1n_n1))/drive",
+               "let h2 = (v(o2p_n2) - v(o2n_n2))/drive",
+               "wrdata blocks.txt gm_a1 gm_b1 gm_a2 gm_b2 h1 h2"]
+    return deck("Arrevo model: section transconductance and node loads", header, netlist, body, control,
+                header_settings(header))
+
+
+def filter_ac_deck(header, netlist):
+    bench = Bench("ac")
+    control = [*bench.control, "let response = v(outp) - v(outn)", "wrdata filter_ac.txt response"]
+    return deck("Arrevo model: whole filter response", header, netlist, bench.circuit, control,
+                header_settings(header))
+
+
+def ripple_ac_deck(header, netlist, seed):
+    bench = Bench("ripple")
+    circuit = [line for line in bench.circuit]
+    index = [number for number, line in enumerate(circuit) if line.startswith("vrail railsrc 0 ")]
+    if len(index) != 1:
+        raise MeasurementError("benches/ripple.sp: rail source vrail not found once")
+    circuit[index[0]] = "vrail railsrc 0 dc {vdd} ac 1"
+    control = ["ac dec 20 10k 10meg", "let transfer = (v(outp) - v(outn))/v(rail)",
+               f"wrdata ripple_ac_seed{seed}.txt transfer"]
+    header = mismatch_header(header, seed)
+    return deck(f"Arrevo model: supply to differential output, mismatch seed {seed}", header, netlist,
+                circuit, control, header_settings(header))
+
+
+def ripple_tran_deck(header, netlist, seed, ripple_hz):
+    bench = Bench("ripple")
+    header = mismatch_header(header, seed)
+    return deck(f"Arrevo model: supply sawtooth at {ripple_hz:g} Hz, mismatch seed {seed}", header, netlist,
+                bench.circuit, bench.control, [*header_settings(header), f".param ripple_hz={ripple_hz:g}"])
+
+
+# Runs
+
+def run_spice(directory, name, text):
+    """Run one deck in the run folder and return its log; any error or non-zero exit fails."""
+    path = directory / f"{name}.sp"
+    path.write_text(text, encoding="utf-8")
+    try:
+        completed = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True,
+                                   timeout=SPICE_TIMEOUT_S, check=False)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{name}: ngspice ran past {SPICE_TIMEOUT_S} s") from None
+    log = completed.stdout + completed.stderr
+    (directory / f"{name}.log").write_text(log, encoding="utf-8")
+    if completed.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {completed.returncode}, see {name}.log")
+    return checked_log(name, log)
+
+
+def checked_log(name, log):
+    """The log of a run that reported no error, failed measure or convergence trouble."""
+    bad = [line for line in log.splitlines() if re.search(r"error|failed|singular|too small", line, flags=re.I)]
+    if bad:
+        raise MeasurementError(f"{name}: {bad[0].strip()}")
+    if "Simulation executed" not in log and "No. of Data Rows" not in log:
+        raise MeasurementError(f"{name}: no analysis ran")
+    return log
+
+
+def run_all(jobs):
+    """Run callables two at a time and return their results by key; the first failure is raised."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    futures = {key: pool.submit(job) for key, job in jobs.items()}
+    try:
+        return {key: future.result() for key, future in futures.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+# Extraction
+
+def block_parameters(directory, passband_sign):
+    names, data = model_fit.read_table(directory / "blocks.txt")
+    frequency = data[:, 0]
+    values = {name: model_fit.complex_column(names, data, name)
+              for name in ("gm_a1", "gm_b1", "gm_a2", "gm_b2", "h1", "h2")}
+    for name in ("gm_a1", "gm_b1", "gm_a2", "gm_b2"):
+        low = model_fit.interpolate(frequency, values[name], LOW_HZ)
+        if not low.real > 0:
+            raise MeasurementError(f"{name} is {low:.4g} S at {LOW_HZ:g} Hz, expected a positive transconductance")
+
+    def admittances(hz):
+        gm = {name: model_fit.interpolate(frequency, values[name], hz) for name in ("gm_a1", "gm_a2")}
+        return (model_fit.node_admittance(gm["gm_a1"], model_fit.interpolate(frequency, values["h1"], hz)),
+                model_fit.node_admittance(gm["gm_a2"], model_fit.interpolate(frequency, values["h2"], hz)))
+
+    gm = {name: model_fit.interpolate(frequency, values[name], LOW_HZ) for name in ("gm_a1", "gm_b1", "gm_a2")}
+    low = admittances(LOW_HZ)
+
+    # The response is made exact at the model's own cutoff, found by iteration.
+    evaluation_hz = 400e3
+    for _ in range(6):
+        w1, w2, gain = model_fit.biquad(gm["gm_a1"], gm["gm_b1"], gm["gm_a2"], low, 2 * math.pi * LOW_HZ,
+                                        admittances(evaluation_hz), 2 * math.pi * evaluation_hz)
+        f0, q = model_fit.f0_and_q(w1, w2)
+        previous, evaluation_hz = evaluation_hz, f0 * model_fit.cutoff_ratio(q)
+    if abs(evaluation_hz / previous - 1) > 1e-4:
+        raise MeasurementError(f"model cutoff does not converge ({previous:.6g} and {evaluation_hz:.6g} Hz)")
+    near = admittances(previous)
+    omega = 2 * math.pi * previous
+    return {
+        "w1": w1, "w2": w2, "f0": f0, "q": q, "gain": passband_sign * gain, "evaluation_hz": previous,
+        "gm_us": {name: abs(model_fit.interpolate(frequency, values[name], LOW_HZ)) * 1e6 for name in values
+                  if name.startswith("gm")},
+        "c1_pf": near[0].imag / omega * 1e12, "c2_pf": near[1].imag / omega * 1e12,
+        "g1_low_ns": low[0].real * 1e9, "g1_ns": near[0].real * 1e9, "g2_us": near[1].real * 1e6,
+    }
+
+
+def filter_figures(directory, log):
+    f3db_mhz = model_fit.printed_value(log, "f3db_mhz")
+    frequency, response = model_fit.read_response(directory / "filter_ac.txt", "response")
+    phase = math.degrees(np.angle(model_fit.interpolate(frequency, response, LOW_HZ)))
+    return f3db_mhz, model_fit.passband_sign(phase)
+
+
+# Model runs
+
+def tone_frequencies(predicted_hz):
+    """A passband tone, then tones around the predicted cutoff, each a whole number of model steps long."""
+    step = MODEL_STEP_NS * 1e-9
+    return [model_sim.tone_sampling(frequency, step)
+            for frequency in (PASSBAND_HZ, *(predicted_hz * share for share in CUTOFF_POINTS))]
+
+
+def model_gain(directory, vvp, parameters, frequency, every):
+    """Model gain at one input frequency, by correlation of output and input over whole periods."""
+    step = MODEL_STEP_NS * 1e-9
+    periods = max(2, math.ceil(40e-6 * frequency))
+    stop = SETTLE_S + periods / frequency + 2 * every * step
+    samples = model_sim.simulate(vvp, directory / f"model_tone_{frequency:.0f}.txt", parameters,
+                                 input_hz=f"{frequency:.15g}", input_vpp=INPUT_VPP, every=every,
+                                 start_ns=f"{SETTLE_S * 1e9:.6f}", stop_ns=f"{stop * 1e9:.6f}")
+    output = model_fit.tone_phasor(samples["time"], samples["output"], frequency, SETTLE_S + step, periods)
+    source = model_fit.tone_phasor(samples["time"], samples["input"], frequency, SETTLE_S + step, periods)
+    return output / source
+
+
+def model_ripple(directory, vvp, parameters, ripple_hz):
+    stop = RIPPLE_SETTLE_S + RIPPLE_WINDOW_S
+    samples = model_sim.simulate(vvp, directory / f"model_sawtooth_{ripple_hz:.0f}.txt", parameters,
+                                 ripple_hz=f"{ripple_hz:.15g}", ripple_vpp=RIPPLE_VPP, sawtooth=1,
+                                 start_ns=f"{(RIPPLE_SETTLE_S - 1e-6) * 1e9:.6f}",
+                                 stop_ns=f"{(stop + 1e-6) * 1e9:.6f}")
+    supply = model_fit.peak_to_peak(samples["time"], samples["supply"], RIPPLE_SETTLE_S, stop)
+    output = model_fit.peak_to_peak(samples["time"], samples["output"], RIPPLE_SETTLE_S, stop)
+    return model_fit.decibels(supply / output)
+
+
+# Bench
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set; the bench runs under signoff, whose start-up "
+                               "file the mismatch seeds depend on")
+    return {name: os.environ[name] for name in names}
+
+
+def bench():
+    settings = environment()
+    directory = pathlib.Path(settings["SIGNOFF_DIR"])
+    header = read(settings["SIGNOFF_HEADER"])
+    netlist = settings["SIGNOFF_NETLIST"]
+    figures = {}
+
+    # transistor runs: blocks, whole filter, each mismatch seed
+    jobs = {"blocks": lambda: run_spice(directory, "blocks", block_deck(header, netlist)),
+            "filter_ac": lambda: run_spice(directory, "filter_ac", filter_ac_deck(header, netlist))}
+    for seed in SEEDS:
+        jobs[seed] = (lambda seed=seed:
+                      run_spice(directory, f"ripple_ac_seed{seed}", ripple_ac_deck(header, netlist, seed)))
+    logs = run_all(jobs)
+
+    f3db_mhz, sign = filter_figures(directory, logs["filter_ac"])
+    blocks = block_parameters(directory, sign)
+    transfers = {number: model_fit.read_response(directory / f"ripple_ac_seed{number}.txt", "transfer")
+                 for number in SEEDS}
+    seed = model_fit.worst_seed(transfers, WORST_AT_HZ)
+    frequency, transfer = transfers[seed]
+    ripple = model_fit.fit_ripple(frequency, transfer, blocks["w1"], blocks["w2"], SUPPLY_TAU_NS * 1e-9)
+    fitted = model_fit.ripple_response(frequency, ripple, blocks["w1"], blocks["w2"], SUPPLY_TAU_NS * 1e-9)
+
+    parameters = {"F0Hz": blocks["f0"], "Q": blocks["q"], "PassbandGain": blocks["gain"],
+                  "Ripple1PerS": ripple[0], "Ripple1Feed": ripple[1],
+                  "Ripple2PerS": ripple[2], "Ripple2Feed": ripple[3],
+                  "SupplyTauNs": SUPPLY_TAU_NS, "StepNs": MODEL_STEP_NS}
+    vvp = directory / "model_tb.vvp"
+    model_sim.compile_model(ROOT, parameters, vvp)
+
+    # model runs next to the worst seed's transients
+    jobs = {key: (lambda hz=hz, key=key: run_spice(directory, f"ripple_tran_seed{seed}_{key}",
+                                                   ripple_tran_deck(header, netlist, seed, hz)))
+            for key, hz in RIPPLE_CHECKS.items()}
+    sampling = tone_frequencies(blocks["f0"] * model_fit.cutoff_ratio(blocks["q"]))
+    tones = [frequency for frequency, _ in sampling]
+    for frequency, every in sampling:
+        jobs[("tone", frequency)] = (lambda frequency=frequency, every=every:
+                                     model_gain(directory, vvp, parameters, frequency, every))
+    for key, hz in RIPPLE_CHECKS.items():
+        jobs[("sawtooth", key)] = lambda hz=hz: model_ripple(directory, vvp, parameters, hz)
+    results = run_all(jobs)
+    model_passband = results[("tone", tones[0])]
+    model_hz = model_fit.cutoff(tones[1:], [results[("tone", frequency)] for frequency in tones[1:]], model_passband)
+
+    figures["f3db_mhz"] = f3db_mhz
+    figures["passband_sign"] = sign
+    for name, value in blocks["gm_us"].items():
+        figures[f"{name}_us"] = value
+    for name in ("c1_pf", "c2_pf", "g1_low_ns", "g1_ns", "g2_us"):
+        figures[name] = blocks[name]
+    figures["evaluation_khz"] = blocks["evaluation_hz"] / 1e3
+    figures["f0_khz"] = blocks["f0"] / 1e3
+    figures["q"] = blocks["q"]
+    figures["passband_gain"] = blocks["gain"]
+    figures["model_passband_gain"] = abs(model_passband)
+    figures["model_f3db_mhz"] = model_hz / 1e6
+    figures["fc_error_pct"] = 100.0 * abs(model_hz / 1e6 - f3db_mhz) / f3db_mhz
+    figures["worst_seed"] = seed
+    figures["ripple_fit_error_db"] = model_fit.worst_db_error(fitted, transfer)
+    for key in RIPPLE_CHECKS:
+        transistor = model_fit.printed_value(results[key], "rejection_db")
+        figures[f"rejection_db_{key}"] = transistor
+        figures[f"model_rejection_db_{key}"] = results[("sawtooth", key)]
+        figures[f"ripple_error_db_{key}"] = abs(results[("sawtooth", key)] - transistor)
+
+    record = {"corner": settings["SIGNOFF_CORNER"], "parameters": parameters, "figures": figures,
+              "seed_transfers": {str(number): f"ripple_ac_seed{number}.txt" for number in SEEDS},
+              "worst_seed_at_hz": WORST_AT_HZ}
+    (directory / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n", encoding="utf-8")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        bench()
+    except MeasurementError as error:
+        print(f"model_bench.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

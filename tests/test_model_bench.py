@@ -1,0 +1,104 @@
+"""Decks that the model bench writes, and its checks on ngspice's logs."""
+
+import re
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from model_fit import MeasurementError
+
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models.spice
+.option seed=1 
+.temp 27
+.param vdd=1.8
+"""
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if re.match(r"x\w+ ", line)]
+
+
+def test_mismatch_header_sets_switch_and_seed():
+    header = model_bench.mismatch_header(HEADER, 7)
+    assert ".param MC_MM_SWITCH=1" in header.splitlines()
+    assert ".option seed=7" in header.splitlines()
+    assert "MC_MM_SWITCH=0" not in header and "seed=1" not in header
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                                    HEADER.replace(".option seed=1 \n", ""),
+                                    HEADER + ".option seed=2\n"])
+def test_mismatch_header_without_exactly_one_line_fails(header):
+    with pytest.raises(MeasurementError):
+        model_bench.mismatch_header(header, 3)
+
+
+def test_settings_follow_the_bench_body():
+    settings = model_bench.header_settings(model_bench.mismatch_header(HEADER, 2))
+    assert ".param vdd=1.8" in settings and ".temp 27" in settings
+    assert ".param MC_MM_SWITCH=1" in settings
+
+
+def test_ripple_ac_deck_is_the_ripple_circuit_with_an_ac_rail():
+    deck = model_bench.ripple_ac_deck(HEADER, "/run/cells.spice", 4)
+    bench = (ROOT / "benches" / "ripple.sp").read_text()
+    assert "vrail railsrc 0 dc {vdd} ac 1" in deck
+    assert "pulse(" not in deck.split(".control")[0].split("vrail")[1].splitlines()[0]
+    assert ".option seed=4" in deck and ".param MC_MM_SWITCH=1" in deck
+    assert f".include {ROOT / 'netlist' / 'arrevo_filter.spice'}" in deck
+    # the same instances in the same order keep each seed's mismatch draw
+    assert instances(deck) == instances(bench)
+    body_end = deck.rindex(".endc")
+    assert ".param vdd=1.8" in deck[body_end:]
+
+
+def test_ripple_transient_deck_keeps_the_bench_measurement():
+    deck = model_bench.ripple_tran_deck(HEADER, "/run/cells.spice", 9, 2.8e6)
+    assert "meas tran out_pp pp differential from=10u to=20u" in deck
+    assert "vrail railsrc 0 pulse(" in deck
+    assert deck.rstrip().endswith(".param ripple_hz=2.8e+06\n.end")
+    assert ".option seed=9" in deck
+
+
+def test_filter_ac_deck_keeps_the_cutoff_measure():
+    deck = model_bench.filter_ac_deck(HEADER, "/run/cells.spice")
+    assert "meas ac f3db when response_db=corner_db fall=last" in deck
+    assert "wrdata filter_ac.txt response" in deck
+    assert "MC_MM_SWITCH=0" in deck and "seed=1" in deck
+
+
+def test_block_deck_states_the_top_level_loads_itself():
+    deck = model_bench.block_deck(HEADER, "/run/cells.spice")
+    assert "arrevo_filter.spice" not in deck
+    assert re.search(r"^xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3$", deck, flags=re.M)
+    assert re.search(r"^xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3$", deck, flags=re.M)
+    assert len(re.findall(r"^xloads_\w+ .* model_top_loads$", deck, flags=re.M)) == 4
+    assert len(re.findall(r"^cadc[pn]_n[12] o2[pn]_n[12] 0 1p$", deck, flags=re.M)) == 4
+
+
+def test_block_deck_measures_every_transconductor():
+    deck = model_bench.block_deck(HEADER, "/run/cells.spice")
+    for name in ("gm_a1", "gm_b1", "gm_a2", "gm_b2", "h1", "h2"):
+        assert re.search(rf"^let {name} = ", deck, flags=re.M)
+    assert deck.count("arrevo_bias\n") == 4
+
+
+def test_clean_log_passes():
+    log = "No. of Data Rows : 61\nNote: Simulation executed from .control section\n"
+    assert model_bench.checked_log("run", log) == log
+
+
+@pytest.mark.parametrize("log", [(CASES / "model_bench_log_failed.txt").read_text(),
+                                 "Error: no such vector v(outq)\nNo. of Data Rows : 61\n",
+                                 "Warning: singular matrix:  check node outp\nNo. of Data Rows : 3\n",
+                                 "doAnalyses: TRAN:  Timestep too small\n", ""])
+def test_failed_logs_fail(log):
+    with pytest.raises(MeasurementError):
+        model_bench.checked_log("run", log)

@@ -61,3 +61,19 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 ## Bias block
 
 **The ngate kicker's pull-up sat on an invalid model bin.** A pfet_01v8 of 0.42/20 um has a negative Pclm at the ss corner, which ngspice rejects as fatal unless model checks are switched off, as signoff's start-up file does. The device is now 0.42/16, which every corner accepts. A scan of every MOS size in the netlists at all five process corners and at -40, 27 and 85 C found no other size with that fault.
+
+## Model
+
+**A biquad fitted at one frequency missed the cutoff by 1.4%.** Each integrating node loses about 0.69 uS at low frequency and about 1.2 uS near the cutoff, so no single set of f0, Q and gain matches the filter everywhere. The model bench first took every block figure at 469 kHz. It now takes the loss from 1 kHz and the capacitance and the rest at the model's own cutoff, iterated, which leaves 0.13 to 0.17% between the model's cutoff in Icarus and the whole filter's ac run at the three corners.
+
+**The model's supply mean hid the low ripple frequencies.** The ripple path acts on the supply's deviation from a running mean, and a 20 us mean removed everything below about 8 kHz, so no fit could match the transistors' flat transfer at 10 kHz. The mean now has a 200 us time constant, and the model bench lets it settle for 200 us before its sawtooth window.
+
+**The ripple path fits the worst seed to within a few dB only.** The model injects the supply deviation into both integrating nodes, with a conductive and a capacitive part, and only three of those four terms are independent at the output. The transistors' transfer also carries the common-mode loops' dynamics. The fit to the seed with the largest transfer at 200 kHz is off by 2.0 to 4.1 dB at its worst point (near the cutoff). Against that seed's sawtooth transient the model reads 1.1 to 3.0 dB too much rejection at 200 kHz and 1.3 to 1.4 dB too little at 2.8 MHz. Richer numerators did not bring the fit under about 2.5 dB, so the model stays as it is, and the datasheet quotes the transistors' ripple figures.
+
+## Sequencer bench
+
+**A typical model passes a ready count that is too short.** Around a model at the typical cutoff a count cut from 44 to 30 still met 2 mV at ready (1.14 mV). The bench runs the model at the slowest cutoff that the specification allows (0.35 MHz, Q = 1), and checks the output from ready onwards as well as at the edge, because at counts of 28 and 30 the ringing crosses near its final value at ready and undershoots by 2.65 mV half a microsecond later. The bench also holds the wake budget of 1 mV, so it catches a cut from 44 to 40.
+
+## Sequencer flow
+
+**The sequencer's leakage read low with three corners loaded.** With ff_100C_1v95 loaded as a third corner next to the slow and fast libraries, OpenSTA gave 618 nW, of which 249 nW for the flip-flops, while the library's own tables add up to about 357 nW for them. The flow script now reads leakage in a session of its own with only ff_100C_1v95 loaded, which gives 729 nW.
