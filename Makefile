@@ -41,7 +41,7 @@ datasheet-plots: all
 	  signoff sim $(CONFIG) ac --corner $$corner --out $(PLOT_RUNS)/ac_$$corner || exit 1; \
 	done
 	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
-	signoff sim $(CONFIG) sfdr --corner tt --out $(PLOT_RUNS)/sfdr_tt
+	signoff sim $(CONFIG) sfdr --corner slow_cold --out $(PLOT_RUNS)/sfdr_slow_cold
 	$(PYTHON) tools/datasheet_plots.py --runs $(PLOT_RUNS) --out doc \
 	  --label "commit $$(git describe --always --dirty), $$(date -u +%F)"
 

@@ -153,7 +153,7 @@ def main(argv=None):
                   f"extracted section; {arguments.label}", arguments.out)
         wake(pyplot, arguments.runs, "slow_cold", 85, f"signoff sim wake at slow_cold, 85 C, "
              f"extracted section; {arguments.label}", arguments.out)
-        sfdr_spectrum(pyplot, arguments.runs, "tt", 50e3, 2, f"signoff sim sfdr at tt, "
+        sfdr_spectrum(pyplot, arguments.runs, "slow_cold", 50e3, 2, f"signoff sim sfdr at slow_cold, "
                       f"extracted section; {arguments.label}", arguments.out)
     except (PlotError, spectrum.WaveformError) as error:
         print(f"datasheet_plots.py: error: {error}", file=sys.stderr)

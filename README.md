@@ -92,7 +92,7 @@ The picture is rendered from build/gds/arrevo_section.gds by `layout/plot_sectio
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy and pytest, GNU make and the SKY130 PDK under `$PDK_ROOT`. Sign-off uses `signoff`, the machine's tested sign-off command (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD and Yosys with the stock OpenROAD flow in `$FLOW_HOME`, Python 3 with NumPy and pytest (and matplotlib for the plots, which their make targets install), GNU make and the SKY130 PDK under `$PDK_ROOT`. Sign-off uses `signoff`, the machine's tested sign-off command (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 ## Use
 
@@ -103,7 +103,7 @@ make function    # builds the sequencer and the section's GDS, and runs the whol
 make test        # measurement-script tests (pytest) and the sequencer's Icarus testbench
 ```
 
-`make all` builds the sequencer for d_cosim and `build/gds/arrevo_section.gds`. `make signoff` runs `signoff run signoff/arrevo.toml`, every row at every corner. CI runs `signoff run` on every configuration in `signoff/` (arrevo, crossings and section).
+`make all` builds the sequencer for d_cosim and `build/gds/arrevo_section.gds`. `make flow` runs the stock OpenROAD flow on the sequencer. `make model-sweep` runs the model bench at each corner and the model's ripple sweep from 10 kHz to 10 MHz, and writes `doc/model_sweep.md` and its plot. `make datasheet-plots` reruns the benches behind the datasheet's curves and redraws them. `make signoff` runs `signoff run signoff/arrevo.toml`, every row at every corner. CI runs `signoff run` on every configuration in `signoff/` (arrevo, crossings and section).
 
 ## Layout of the repository
 
@@ -112,7 +112,9 @@ make test        # measurement-script tests (pytest) and the sequencer's Icarus 
 | netlist/ | transistor netlists, one block a file |
 | benches/ | ngspice testbenches, one for each row of the specification |
 | layout/ | the section's layout script, its device drawing functions and the picture script |
-| rtl/, tb/ | wake-up sequencer, its d_cosim wrapper and its Icarus testbench |
+| rtl/, tb/ | wake-up sequencer, its d_cosim wrapper and its Icarus testbenches (alone, and around the filter model) |
+| model/ | real-number SystemVerilog model of the filter, its bench against the transistors and its ripple sweep |
+| flow/ | stock OpenROAD flow script for the sequencer on sky130hd |
 | tools/, tests/ | measurement scripts and their tests; tests/faults/ holds the planted faults |
 | signoff/ | sign-off configurations (arrevo, crossings, section), the locked limits and corners, and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, the model's ripple sweep and the plots |
