@@ -42,6 +42,7 @@ datasheet-plots: all
 	done
 	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
 	signoff sim $(CONFIG) sfdr --corner slow_cold --out $(PLOT_RUNS)/sfdr_slow_cold
+	$(PYTHON_EXE) layout/plot_section.py build/gds/arrevo_section.gds $(PLOT_RUNS)/section_layout_raw.png 700
 	$(PYTHON) tools/datasheet_plots.py --runs $(PLOT_RUNS) --out doc \
 	  --label "commit $$(git describe --always --dirty), $$(date -u +%F)"
 

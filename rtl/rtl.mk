@@ -10,13 +10,13 @@ build/sequencer.vvp: $(SEQUENCER_RTL) $(SEQUENCER_COSIM)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o build/sequencer.vvp $(SEQUENCER_RTL) $(SEQUENCER_COSIM)
 
-build/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB)
+build/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB) tb/sequencer_harness.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o build/sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_TB)
+	iverilog -g2012 -I tb -o build/sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_TB)
 
-build/sequencer_model_tb.vvp: $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB)
+build/sequencer_model_tb.vvp: $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB) tb/sequencer_harness.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o build/sequencer_model_tb.vvp $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB)
+	iverilog -g2012 -I tb -o build/sequencer_model_tb.vvp $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB)
 
 # vvp exits 0 even when checks fail, so the closing lines decide
 .PHONY: test-rtl test-rtl-model

@@ -7,7 +7,7 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$(dirname "$0")/.."
 
-iverilog -g2012 -o "$out/sequencer_model_tb.vvp" rtl/arrevo_sequencer.sv \
+iverilog -g2012 -I tb -o "$out/sequencer_model_tb.vvp" rtl/arrevo_sequencer.sv \
   model/arrevo_filter_model.sv tb/arrevo_sequencer_model_tb.sv
 
 # vvp exits 0 when checks fail, and non-zero only on $fatal or a crash

@@ -137,6 +137,20 @@ def sfdr_spectrum(pyplot, runs, corner, tone, periods, label, out):
     figure.savefig(os.path.join(out, "sfdr_spectrum.png"), dpi=110)
 
 
+def layout(pyplot, runs, label, out):
+    path = os.path.join(runs, "section_layout_raw.png")
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: file not found")
+    picture = pyplot.imread(path)
+    height, width = picture.shape[:2]
+    figure = pyplot.figure(figsize=(width / 110, height / 110 + 0.3), dpi=110)
+    axes = figure.add_axes((0, 0.3 / (height / 110 + 0.3), 1, 1 - 0.3 / (height / 110 + 0.3)))
+    axes.imshow(picture)
+    axes.set_axis_off()
+    footer(figure, label)
+    figure.savefig(os.path.join(out, "section_layout.png"), dpi=110)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", required=True, help="folder of the signoff sim runs")
@@ -155,6 +169,8 @@ def main(argv=None):
              f"extracted section; {arguments.label}", arguments.out)
         sfdr_spectrum(pyplot, arguments.runs, "slow_cold", 50e3, 2, f"signoff sim sfdr at slow_cold, "
                       f"extracted section; {arguments.label}", arguments.out)
+        layout(pyplot, arguments.runs, f"layout/plot_section.py from build/gds/arrevo_section.gds "
+               f"(layout/arrevo_section.py), 314 x 408 um; {arguments.label}", arguments.out)
     except (PlotError, spectrum.WaveformError) as error:
         print(f"datasheet_plots.py: error: {error}", file=sys.stderr)
         return 1

@@ -34,53 +34,29 @@ With equal Gm on all four transconductors and node capacitance C, the response i
 
 ## Results
 
-The figures below come from `signoff run signoff/arrevo.toml` (signoff 1.6c) at commit bd3facc, run on 2026-12-23. Both integrator sections are simulated from the extracted layout of the drawn section (capacitance only). The bias block, the top level and the benches' kit inverters stay schematic, which is why signoff marks each row "met on the schematic". Mismatch rows use 10 (ripple) and 5 (SFDR) fixed-seed samples at each corner and ripple frequency. Rows that are not measured are listed in `signoff/pending`. The configuration also plants a circuit fault in the bias block (its PMOS power-down clamp joined to the NMOS gate line), which the power-down row catches.
+The [datasheet](doc/datasheet.md) gives every row with its corner and source, the main curves and the model's parameters. The figures below come from `signoff run signoff/arrevo.toml` (signoff 1.6c) at commit ed646ac, run on 2026-12-23, which ended SIGNOFF PASS. Both integrator sections are simulated from the extracted layout of the drawn section (capacitance only), while the bias block, the top level and the benches' kit inverters stay schematic, so signoff marks each filter row "met on the schematic". Mismatch rows use 10 (ripple) and 5 (SFDR) fixed-seed samples at each corner and ripple frequency.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB cutoff, untrimmed, at -40, 27 and 85 C | at least 0.35, at most 0.65 | 0.36169 | MHz | slow_cold temp=85 | 0.36169 | 0.61498 | met on the schematic |
-| 20 mVpp supply sawtooth to differential output ripple, mismatch samples | at least 40 | 67.321 | dB | slow_cold ripple_hz=200000.0 sample 9 | 67.321 | 101.52 | met on the schematic |
-| ripple rejection, stretch figure | at least 50 | 67.321 | dB | slow_cold ripple_hz=200000.0 sample 9 | 67.321 | 101.52 | met on the schematic (stretch) |
-| SFDR of a 50 kHz, 200 mVpp differential tone with the supply ripple present, mismatch samples | at least 40 | 65.817 | dB | slow_cold ripple_hz=200000.0 sample 2 | 65.817 | 91.717 | met on the schematic |
-| differential output noise, 10 kHz to 1 MHz, .noise estimate | at most 200 | 154.66 | uV | fast_hot | 141.36 | 154.66 | met on the schematic |
-| enable to ready, at -40, 27 and 85 C | at most 10 | 7.7524 | us | tt temp=-40 | 7.7521 | 7.7524 | met on the schematic |
-| output common mode against its reference at ready, magnitude, at -40, 27 and 85 C | at most 10 | 2.6387 | mV | fast_hot temp=-40 | 1.2633 | 2.6387 | met on the schematic |
-| differential output at ready against its final value, magnitude, at -40, 27 and 85 C | at most 2 | 0.25219 | mV | slow_cold temp=-40 | 0.00133 | 0.25219 | met on the schematic |
-| supply current in power-down | at most 100 | 18.674 | nA | fast_hot | 18.674 | 18.674 | met on the schematic |
-| supply current in power-down, stretch figure | at most 20 | 18.674 | nA | fast_hot | 18.674 | 18.674 | met on the schematic (stretch) |
-| supply current when active | at most 450 | 173.35 | uA | tt | 173.35 | 173.35 | met on the schematic |
-| 50 kHz tone over 2 MHz tone at the output, typical corner | at least 18 | 29.044 | dB | tt | 29.044 | 29.044 | met on the schematic |
-| 50 kHz tone over 2 MHz tone at the output | at least 18 | 25.446 | dB | fast_hot | 25.446 | 32.075 | met on the schematic |
-| phase margin of the weaker common-mode feedback loop | at least 45 | 72.726 | deg | fast_hot | 72.726 | 77.841 | met on the schematic |
-| model cutoff against the transistors' cutoff, magnitude | at most 5 |  | % |  |  |  | not measured |
-| self-checking sequencer bench around the filter model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst |
+|---|---|---|
+| -3 dB cutoff, untrimmed, at -40, 27 and 85 C | 0.35 to 0.65 MHz | 0.3617 and 0.6150 MHz |
+| ripple rejection, 20 mVpp sawtooth at 200 kHz and 2.8 MHz | at least 40 dB (stretch 50) | 67.3 dB |
+| SFDR, 50 kHz at 200 mVpp, with ripple | at least 40 dB | 65.8 dB |
+| output noise, 10 kHz to 1 MHz (.noise estimate) | at most 200 uV | 154.7 uV |
+| enable to ready | at most 10 us | 7.75 us |
+| common mode at ready | at most 10 mV | 2.64 mV |
+| differential error at ready | at most 2 mV | 0.25 mV |
+| power-down current | at most 100 nA (stretch 20) | 18.7 nA |
+| active current, tt | at most 450 uA | 173 uA |
+| 50 kHz over 2 MHz, whole filter woken by its sequencer | at least 18 dB | 25.4 dB (29.0 dB at tt) |
+| CMFB phase margin | at least 45 deg | 72.7 deg |
+| model cutoff against the transistors | at most 5% | 0.17% |
+| sequencer bench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 |
+| sequencer setup and hold slack, 5% derate | at least 0 ns | 6.40 and 0.144 ns |
+| sequencer routing and antenna violations | 0 | 0 |
 
-### Crossings
+The configuration plants three faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line (caught by the power-down row), section 1's balance MIMs left out of the top level (caught by the model's cutoff agreement, 6.3 to 6.4% at the three corners), and the sequencer's ready count cut from 44 to 30 (caught by the sequencer's bench).
 
-The crossings of the specification's ranges are run by `signoff run signoff/crossings.toml`, the project's own configuration, at the same commit. It lists no layout, so every figure here is from the schematic and the headroom testbench can read device margins. Its corners are ss at 1.62 V and 85 C with res and cap high (ss_low_hot), ff at 1.62 V and 85 C and at 1.62 V and -40 C with res and cap low (ff_low_hot, ff_low_cold), fs at 1.62 V and 85 C (fs_low_hot), and ff at 1.98 V and -40 C with res and cap high (ff_high_cold).
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| least drain-source margin over the saturated devices of both sections | at least 40 | 62.342 | mV | fs_low_hot | 62.342 | 81.306 | met on the schematic |
-| enable to ready | at most 10 | 7.7523 | us | ff_low_cold | 7.7521 | 7.7523 | met on the schematic |
-| output common mode against its reference at ready, magnitude | at most 10 | 3.5596 | mV | ff_low_cold | 2.1279 | 3.5596 | met on the schematic |
-| differential output at ready against its final value, magnitude | at most 2 | 0.28995 | mV | ff_high_cold | 0.0052 | 0.28995 | met on the schematic |
-| output common mode against its reference between precharge release and ready, magnitude | at most 100 | 4.2472 | mV | ff_low_cold | 2.5385 | 4.2472 | met on the schematic |
-| largest bias line error at precharge release, against its final value | at most 2 | 0.57516 | % | fs_low_hot | 0.18024 | 0.57516 | met on the schematic |
-| phase margin of the weaker common-mode feedback loop | at least 45 | 73.247 | deg | ff_low_cold | 73.247 | 77.578 | met on the schematic |
-| SFDR of a 50 kHz, 200 mVpp differential tone with the supply ripple present | at least 40 | 65.874 | dB | ss_low_hot ripple_hz=200000.0 | 65.874 | 100.76 | met on the schematic |
-
-### Drawn section
-
-`signoff run signoff/section.toml` at the same commit passes KLayout's and Magic's DRC, Netgen's LVS and the extraction, and holds one section alone, as a lossy integrator loaded as section 2 is in the filter, to its share of the cutoff window. The figure is from the extracted layout. The configuration also plants a layout fault (one MIM unit joined to the wrong plate), which LVS catches.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB point of one section as a lossy integrator, loaded as in the filter, at -40, 27 and 85 C | at least 0.2751, at most 0.511 | 0.49564 | MHz | fast_hot temp=-40 | 0.29653 | 0.49564 | met |
+`signoff run signoff/crossings.toml` runs the shortest benches at the crossings of the specification's ranges, with every block schematic so that the headroom testbench can read device margins. At commit bd3facc its least drain-source margin over the saturated devices of both sections was 62.3 mV (fs, 1.62 V, 85 C, against 40 mV), and its wake, CMFB and SFDR rows held with the margins given in the datasheet. `signoff run signoff/section.toml` passes KLayout's and Magic's DRC, Netgen's LVS and the extraction, holds one section alone as a lossy integrator to its share of the cutoff window (0.2965 to 0.4956 MHz against 0.2751 to 0.511 MHz, extracted), and catches a planted layout fault (one MIM unit joined to the wrong plate) by LVS.
 
 ## Layout
 
@@ -88,7 +64,7 @@ One integrator section is drawn by `layout/arrevo_section.py`, a klayout.db scri
 
 ![Drawn integrator section](doc/section_layout.png)
 
-The picture is rendered from build/gds/arrevo_section.gds by `layout/plot_section.py`.
+The picture is rendered from build/gds/arrevo_section.gds by `layout/plot_section.py`, and `make datasheet-plots` redraws it.
 
 ## Tools
 

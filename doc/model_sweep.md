@@ -69,5 +69,5 @@ Fitted seed 9, worst fit error 4.08 dB. Sawtooth check against the seed's transi
 
 ## Run
 
-Made by `make model-sweep` (model/model_sweep.py) with signoff/model_dev.toml, at commit 455a228 with local changes, on 2026-12-23.
+Made by `make model-sweep` (model/model_sweep.py) with signoff/arrevo.toml, at commit 2750fce, on 2026-12-23.
 Every corner ran.
