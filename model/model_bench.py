@@ -296,16 +296,10 @@ def tone_frequencies(predicted_hz):
 
 
 def model_gain(directory, vvp, parameters, frequency, every):
-    """Model gain at one input frequency, by correlation of output and input over whole periods."""
-    step = MODEL_STEP_NS * 1e-9
+    """Model gain at one input frequency."""
     periods = max(2, math.ceil(40e-6 * frequency))
-    stop = SETTLE_S + periods / frequency + 2 * every * step
-    samples = model_sim.simulate(vvp, directory / f"model_tone_{frequency:.0f}.txt", parameters,
-                                 input_hz=f"{frequency:.15g}", input_vpp=INPUT_VPP, every=every,
-                                 start_ns=f"{SETTLE_S * 1e9:.6f}", stop_ns=f"{stop * 1e9:.6f}")
-    output = model_fit.tone_phasor(samples["time"], samples["output"], frequency, SETTLE_S + step, periods)
-    source = model_fit.tone_phasor(samples["time"], samples["input"], frequency, SETTLE_S + step, periods)
-    return output / source
+    return model_sim.tone_transfer(vvp, directory / f"model_tone_{frequency:.0f}.txt", parameters, frequency,
+                                   every, SETTLE_S, periods, "input", INPUT_VPP)
 
 
 def model_ripple(directory, vvp, parameters, ripple_hz):

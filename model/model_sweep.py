@@ -12,8 +12,6 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-import numpy as np  # noqa: E402
-
 import model_fit  # noqa: E402
 import model_sim  # noqa: E402
 from model_fit import MeasurementError  # noqa: E402
@@ -52,13 +50,9 @@ def model_rejection(folder, parameters):
     for frequency in FREQUENCIES:
         frequency, every = model_sim.tone_sampling(frequency, step)
         periods = max(4, math.ceil(40e-6 * frequency))
-        stop = SETTLE_S + periods / frequency + 2 * every * step
-        samples = model_sim.simulate(vvp, folder / f"sweep_{frequency:.0f}.txt", parameters,
-                                     ripple_hz=f"{frequency:.15g}", ripple_vpp=SINE_VPP, every=every,
-                                     start_ns=f"{SETTLE_S * 1e9:.6f}", stop_ns=f"{stop * 1e9:.6f}")
-        supply = model_fit.tone_phasor(samples["time"], samples["supply"], frequency, SETTLE_S + step, periods)
-        output = model_fit.tone_phasor(samples["time"], samples["output"], frequency, SETTLE_S + step, periods)
-        rows.append((frequency, model_fit.decibels(abs(supply) / abs(output))))
+        transfer = model_sim.tone_transfer(vvp, folder / f"sweep_{frequency:.0f}.txt", parameters, frequency,
+                                           every, SETTLE_S, periods, "supply", SINE_VPP)
+        rows.append((frequency, model_fit.decibels(1.0 / abs(transfer))))
     return rows
 
 

@@ -3,8 +3,6 @@
 SEQUENCER_RTL := rtl/arrevo_sequencer.sv
 SEQUENCER_COSIM := rtl/arrevo_sequencer_cosim.sv
 SEQUENCER_TB := tb/arrevo_sequencer_tb.sv
-FILTER_MODEL := model/arrevo_filter_model.sv
-SEQUENCER_MODEL_TB := tb/arrevo_sequencer_model_tb.sv
 
 build/sequencer.vvp: $(SEQUENCER_RTL) $(SEQUENCER_COSIM)
 	@mkdir -p $(@D)
@@ -14,17 +12,15 @@ build/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB) tb/sequencer_harness.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -I tb -o build/sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_TB)
 
-build/sequencer_model_tb.vvp: $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB) tb/sequencer_harness.svh
-	@mkdir -p $(@D)
-	iverilog -g2012 -I tb -o build/sequencer_model_tb.vvp $(SEQUENCER_RTL) $(FILTER_MODEL) $(SEQUENCER_MODEL_TB)
-
-# vvp exits 0 even when checks fail, so the closing lines decide
+# vvp exits 0 even when checks fail, so the closing lines decide.
+# The bench around the model is built and run by the same script as signoff's logic bench.
 .PHONY: test-rtl test-rtl-model
-test-rtl-model: build/sequencer_model_tb.vvp
-	vvp -n build/sequencer_model_tb.vvp > build/sequencer_model_tb.log; status=$$?; \
-	  cat build/sequencer_model_tb.log; \
-	  test $$status -eq 0 && grep -Eq '^failures = 0$$' build/sequencer_model_tb.log && \
-	  grep -Eq '^unknown_outputs = 0$$' build/sequencer_model_tb.log
+test-rtl-model:
+	@mkdir -p build
+	sh tb/run_model_tb.sh build/sequencer_model_tb > build/sequencer_model_tb.counts; status=$$?; \
+	  cat build/sequencer_model_tb.counts; \
+	  test $$status -eq 0 && grep -Eq '^failures = 0$$' build/sequencer_model_tb.counts && \
+	  grep -Eq '^unknown_outputs = 0$$' build/sequencer_model_tb.counts
 
 test-rtl: build/sequencer_tb.vvp test-rtl-model
 	vvp -n build/sequencer_tb.vvp > build/sequencer_tb.log; status=$$?; \

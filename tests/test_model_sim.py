@@ -27,19 +27,13 @@ def compiled(tmp_path_factory):
     return build
 
 
-def tone(vvp, parameters, frequency, name, column="input", **stimulus):
+def tone(vvp, parameters, frequency, name, column="input"):
     frequency, every = model_sim.tone_sampling(frequency, STEP)
     periods = max(2, math.ceil(20e-6 * frequency))
-    stop = SETTLE + periods / frequency + 2 * every * STEP
-    if column == "input":
-        stimulus.update(input_hz=f"{frequency:.15g}", input_vpp=0.2)
-    else:
-        stimulus.update(ripple_hz=f"{frequency:.15g}", ripple_vpp=0.02)
-    samples = model_sim.simulate(vvp, vvp.parent / name, parameters, every=every,
-                                 start_ns=f"{SETTLE * 1e9:.3f}", stop_ns=f"{stop * 1e9:.3f}", **stimulus)
-    output = model_fit.tone_phasor(samples["time"], samples["output"], frequency, SETTLE + STEP, periods)
-    source = model_fit.tone_phasor(samples["time"], samples[column], frequency, SETTLE + STEP, periods)
-    return output / source, frequency
+    vpp = 0.2 if column == "input" else 0.02
+    transfer = model_sim.tone_transfer(vvp, vvp.parent / name, parameters, frequency, every, SETTLE, periods,
+                                       column, vpp)
+    return transfer, frequency
 
 
 def test_gain_is_3_db_down_at_the_biquad_cutoff(compiled):

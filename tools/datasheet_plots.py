@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+import model_fit
 import sfdr
 import spectrum
 
@@ -22,30 +23,11 @@ class PlotError(Exception):
 
 
 def read_table(path, columns):
-    """Rows of a wrdata file written with wr_singlescale and wr_vecnames, as (names, data)."""
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: file not found")
-    with open(path, encoding="ascii") as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise PlotError(f"{path}: {len(lines)} lines, expected a header and data")
-    names, rows = lines[0], lines[1:]
+    """Names and rows of a wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = model_fit.read_table(path)
     if len(names) != columns:
         raise PlotError(f"{path}: header names {len(names)} columns, expected {columns}")
-    try:
-        data = np.array([[float(field) for field in row] for row in rows])
-    except ValueError:
-        raise PlotError(f"{path}: a data line is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: data lines do not all hold {columns} finite numbers")
     return names, data
-
-
-def only(pattern):
-    matches = sorted(glob.glob(pattern))
-    if len(matches) != 1:
-        raise PlotError(f"{pattern}: {len(matches)} matches, expected exactly one")
-    return matches[0]
 
 
 def footer(figure, text):
@@ -171,7 +153,7 @@ def main(argv=None):
                       f"extracted section; {arguments.label}", arguments.out)
         layout(pyplot, arguments.runs, f"layout/plot_section.py from build/gds/arrevo_section.gds "
                f"(layout/arrevo_section.py), 314 x 408 um; {arguments.label}", arguments.out)
-    except (PlotError, spectrum.WaveformError) as error:
+    except (PlotError, model_fit.MeasurementError, spectrum.WaveformError) as error:
         print(f"datasheet_plots.py: error: {error}", file=sys.stderr)
         return 1
     return 0

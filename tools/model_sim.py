@@ -47,6 +47,24 @@ def simulate(vvp, output, parameters, **plusargs):
     return model_fit.read_samples(output)
 
 
+def tone_transfer(vvp, output, parameters, frequency, every, settle_s, periods, source, vpp):
+    """Output over source of one sine through the model, by correlation over whole periods after settle_s.
+
+    source is "input" for a differential sine on inp and inn, or "supply" for a sine on vdd.
+    """
+    stimulus = {"input": "input", "supply": "ripple"}
+    if source not in stimulus:
+        raise model_fit.MeasurementError(f"tone source {source!r} is neither input nor supply")
+    step = parameters["StepNs"] * 1e-9
+    stop = settle_s + periods / frequency + 2 * every * step
+    samples = simulate(vvp, output, parameters, every=every,
+                       start_ns=f"{settle_s * 1e9:.6f}", stop_ns=f"{stop * 1e9:.6f}",
+                       **{f"{stimulus[source]}_hz": f"{frequency:.15g}", f"{stimulus[source]}_vpp": vpp})
+    response = model_fit.tone_phasor(samples["time"], samples["output"], frequency, settle_s + step, periods)
+    drive = model_fit.tone_phasor(samples["time"], samples[source], frequency, settle_s + step, periods)
+    return response / drive
+
+
 def _run(command, directory, log_path):
     try:
         completed = subprocess.run(command, cwd=directory, capture_output=True, text=True,
