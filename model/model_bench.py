@@ -10,14 +10,13 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
+import model_fit
+import model_sim
+from model_fit import MeasurementError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-
-import numpy as np  # noqa: E402
-
-import model_fit  # noqa: E402
-import model_sim  # noqa: E402
-from model_fit import MeasurementError  # noqa: E402
 
 SEEDS = range(1, 11)
 RIPPLE_CHECKS = {"200k": 200e3, "2m8": 2.8e6}

@@ -9,12 +9,11 @@ import pathlib
 import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+import model_fit
+import model_sim
+from model_fit import MeasurementError
 
-import model_fit  # noqa: E402
-import model_sim  # noqa: E402
-from model_fit import MeasurementError  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FREQUENCIES = [10e3 * 10 ** (step / 3) for step in range(10)]
 SINE_VPP = 0.02

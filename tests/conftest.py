@@ -10,8 +10,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOOLS = ROOT / "tools"
+MODEL = ROOT / "model"
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(TOOLS))
+sys.path.insert(0, str(MODEL))
 
 STEP = 10e-9
 

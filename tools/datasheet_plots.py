@@ -8,9 +8,11 @@ import sys
 
 import numpy as np
 
-import model_fit
 import sfdr
 import spectrum
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import model_fit  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 TEMPERATURES = (-40, 27, 85)
