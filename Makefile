@@ -4,14 +4,36 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/arrevo.toml
 
-.PHONY: all setup test test-tools function signoff datasheet-plots clean
+.PHONY: all lef setup test test-tools function signoff datasheet-plots clean
 
-all: build/sequencer.vvp build/gds/arrevo_section.gds
+all: build/sequencer.vvp build/gds/arrevo_section.gds build/gds/arrevo_bias.gds build/gds/arrevo_filter.gds build/lef/arrevo_filter.lef
 
 # drawn integrator section
 build/gds/arrevo_section.gds: layout/arrevo_section.py layout/devices.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/arrevo_section.py $@
+
+# drawn bias block
+build/gds/arrevo_bias.gds: layout/arrevo_bias.py layout/devices.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/arrevo_bias.py $@
+
+# drawn top level: both sections, the bias block, balance MIMs, rings and pins
+build/gds/arrevo_filter.gds: layout/arrevo_filter.py layout/devices.py build/gds/arrevo_section.gds build/gds/arrevo_bias.gds
+	$(PYTHON_EXE) layout/arrevo_filter.py build/gds/arrevo_section.gds build/gds/arrevo_bias.gds $@
+
+# LEF abstract of the macro, written by Magic. lef/arrevo_filter.lef is its committed copy, which
+# `make lef` renews and the macro configuration holds equal to a fresh one.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/lef/arrevo_filter.lef: build/gds/arrevo_filter.gds lef/write_lef.tcl
+	@mkdir -p $(@D)
+	LEF_GDS=$< LEF_OUT=$@.magic magic -dnull -noconsole -rcfile $(MAGICRC) lef/write_lef.tcl > $(@D)/write_lef.log 2>&1
+	grep -q "^END LIBRARY" $@.magic
+	{ echo "# Written by Magic from build/gds/arrevo_filter.gds with lef/write_lef.tcl (make lef); do not edit"; cat $@.magic; } > $@
+	rm $@.magic
+
+lef: build/lef/arrevo_filter.lef
+	cp $< lef/arrevo_filter.lef
 
 include rtl/rtl.mk
 include flow/flow.mk
@@ -42,7 +64,8 @@ datasheet-plots: all
 	done
 	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
 	signoff sim $(CONFIG) sfdr --corner slow_cold --out $(PLOT_RUNS)/sfdr_slow_cold
-	$(PYTHON_EXE) layout/plot_section.py build/gds/arrevo_section.gds $(PLOT_RUNS)/section_layout_raw.png 700
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/arrevo_section.gds $(PLOT_RUNS)/section_layout_raw.png 700
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/arrevo_filter.gds $(PLOT_RUNS)/filter_layout_raw.png 900
 	$(PYTHON) tools/datasheet_plots.py --runs $(PLOT_RUNS) --out doc \
 	  --label "commit $$(git describe --always --dirty), $$(date -u +%F)"
 

@@ -114,3 +114,78 @@ are carried into those parts.
      - moderate
      - The wake rows run at -40, 27 and 85 C at every corner, and ready comes 44 cycles after release, 62 cycles (7.75 us) after wake.
      - rows wake_time, wake_common_mode and wake_differential; row sequencer_bench (the sequencer's bench around the model at 0.35 MHz and Q = 1, which catches a ready count cut from 44 to 40)
+
+Review of the drawn filter
+--------------------------
+
+The filter with its section drawn, the model, the sequencer's flow and the
+datasheet were read, and a clean clone's CI was run. The extracted filter was
+also run at eight crossings of the specification's ranges, with mismatch on
+ripple and SFDR, and its operating points in power-down were read node by
+node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - fs, 85 C, in power-down: the vdd pin draws 62 nA at 1.62 V and at 1.98 V, against 18.5 nA at ff. The PMOS loads and cascodes (gates at vdd) leak about 7.7 nA into each output node, and the precharge gates carry it to vcm. The stretch figure of 20 nA holds only at ff
+     - moderate
+     - The power-down row runs in the crossings configuration at 85 C for ff, fs, sf, ss and tt at both supply ends, and the datasheet states the worst process. The leak itself is cut with the sleep state of the mode changes, with a target of 30 nA at every process.
+     - row powerdown_current of the crossings configuration
+   * - fast_hot, 200 kHz: the model reads 77.1 dB of ripple rejection against 74.1 dB from the transistors' transient on the same seed (slow_cold 1.1 dB, tt 2.0 dB optimistic), so a chip simulation on the model under-counts the ripple
+     - moderate
+     - The ripple path is to be fitted so that the model is never more than 1 dB optimistic at 200 kHz and 2.8 MHz at any corner.
+     - a row of the model bench on its optimism in dB (not built yet)
+
+Plan for the whole macro and the bandwidth modes
+------------------------------------------------
+
+The plan then gained the whole macro drawn (bias block, top level, LEF
+abstract) and a 2 Mb/s bandwidth mode with its mode changes. It was read
+against the specification, the netlists and the measured figures, by reading
+and arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - the doubled window allows a node-capacitance ratio of 1.935 to 2.114 between the modes (0.70/0.3617 and 1.30/0.6150), but the six 1.63 pF units of a node give 1.79 with three switched (0.65 MHz at slow_cold, 85 C) and 2.38 with four (1.46 MHz at fast_hot, -40 C), and the floating plates stay on the node
+     - serious
+     - Each node gets a bank of units near 0.5 pF, common-centroid between p and n, with C_switched = C_node / 2 + C_plate sized on the extracted filter.
+     - the cutoff row of the wide configuration at -40, 27 and 85 C at every corner and at the crossings (not built yet)
+   * - wake high, ready at 7.75 us, clock gated off, then wide rises: bw stays 0 and ready stays 1, so a 2 Mb/s packet meets the 1 Mb/s filter with ready asserted
+     - serious
+     - Ready drops at once, without a clock, whenever wide differs from the applied bw. The clock must run from any change of wide until ready.
+     - a sequencer bench case that stops the clock after ready and toggles wide (not built yet)
+   * - the bias clamp and balance MIM faults patch only netlists, so once the bias block and the top level have their layout keys every bench simulates the extracted blocks and the rows pass under the faults
+     - serious
+     - A circuit slip in a drawn block is one patch to both its netlist and its layout script, LVS-clean, so that the extracted figure moves.
+     - planted faults fault_circuit and fault_circuit_model of the arrevo configuration
+   * - wide changes one cycle before ready: two synchroniser edges and a fresh 16 + 44 count put ready 123 edges (15.4 us) after wake
+     - moderate
+     - The wake time holds with wide steady from the rising wake until ready. A change restarts the count, and ready comes at most 62 cycles after it, which the datasheet states.
+     - sequencer bench cases and the mode change row of the wide configuration (not built yet)
+   * - the bias block's five ideal wire capacitors make its LVS fail once it is drawn, and a top level left schematic without its loads would run with no routing estimate
+     - moderate
+     - Each drawn block loses its wire loads, and extraction gives the wiring.
+     - LVS in the bias and macro configurations
+   * - slow_cold: one 28.5 um unit as the balance MIM is 1.63 pF, which lifts section 1's node from 12.30 to 13.0 pF, drops Q from 0.912 to 0.887 and the cutoff to 0.346 MHz
+     - moderate
+     - The balance stays at 1 pF, a 22.3 um square.
+     - row cutoff
+   * - bw = 1: each switched plate (about 2,860 um2 a node) passes nearly all of its coupling into its node, and with about 44 kOhm of gain at 200 kHz, 0.6 fF of p/n difference in coupling to a line that follows vdd costs the 90 dB symmetry target
+     - moderate
+     - The switched units sit over field and are routed and shielded like the integrating nodes. Only fixed units may go over devices.
+     - the macro configuration's ripple row in both modes (bw = 1 not built yet)
+   * - bw = 1: the CMFB loop crosses over at about 1.4 MHz instead of 0.76 MHz, with its second pole near 3 MHz on the cmfb line, so the margin falls from 72.7 to about 57 to 61 degrees
+     - moderate
+     - The stability row runs in both modes, and the second pole is moved if the margin falls under 60 degrees.
+     - stability rows of the wide and crossings configurations (not built yet)

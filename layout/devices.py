@@ -47,12 +47,18 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "li1.label": (67, 5),
     "met1.label": (68, 5),
     "met2.label": (69, 5),
     "met3.label": (70, 5),
     "met4.label": (71, 5),
+    "met5.label": (72, 5),
+    "met3.pin": (70, 16),
+    "met4.pin": (71, 16),
+    "met5.pin": (72, 16),
 }
 
 GRID = 0.005
@@ -65,10 +71,11 @@ CUTS = {
     ("met1", "met2"): ("via", 0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
     ("met2", "met3"): ("via2", 0.2, 0.2, (0.04, 0.085), (0.085, 0.085)),
     ("met3", "met4"): ("via3", 0.2, 0.2, (0.09, 0.09), (0.065, 0.065)),
+    ("met4", "met5"): ("via4", 0.8, 0.8, (0.19, 0.19), (0.31, 0.31)),
 }
-STACK = ["li1", "met1", "met2", "met3", "met4"]
-MIN_WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
-MIN_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+STACK = ["li1", "met1", "met2", "met3", "met4", "met5"]
+MIN_WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+MIN_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
 
 # MOS
 SD = 0.29
@@ -107,6 +114,15 @@ def layer(layout, name):
 def label(layout, cell, metal, text, point):
     x, y = (point.x, point.y) if hasattr(point, "x") else point
     cell.shapes(layer(layout, metal + ".label")).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+def pin(layout, cell, metal, text, box):
+    """A port's pin shape with its name at the centre. Magic takes each named pin shape as a piece of the port's
+    geometry in the LEF abstract, where a bare label gives only the piece of metal under it."""
+    box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+    cell.shapes(layer(layout, metal + ".pin")).insert(box)
+    trans = db.DTrans(snap(box.center().x), snap(box.center().y))
+    cell.shapes(layer(layout, metal + ".pin")).insert(db.DText(text, trans))
 
 
 def _box(cell, name, left, bottom, right, top):

@@ -69,11 +69,33 @@ def header_settings(header):
     return [line for line in header.splitlines() if re.match(pattern, line)]
 
 
-class Bench:
-    """A testbench of benches/ as this run's own circuit: includes made absolute, control split off."""
+def served_cells(netlist):
+    """Names of the subcircuits that the run's netlist defines."""
+    return {line.split()[1].lower() for line in read(netlist).splitlines() if line.lower().startswith(".subckt ")}
 
-    def __init__(self, name):
+
+def schematic(path, served):
+    """A schematic file's lines without the subcircuits that the run's netlist serves, as signoff does for a deck."""
+    lines, skipping = [], False
+    for line in read(path).splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in served:
+            skipping = True
+        elif not skipping:
+            lines.append(line)
+        elif words[:1] == [".ends"]:
+            skipping = False
+    if skipping:
+        raise MeasurementError(f"{path}: a subcircuit has no .ends")
+    return lines
+
+
+class Bench:
+    """A testbench of benches/ as this run's own circuit: schematics inlined, control split off."""
+
+    def __init__(self, name, netlist):
         lines = read(ROOT / "benches" / f"{name}.sp").splitlines()[1:]
+        served = served_cells(netlist)
         self.circuit, self.control, inside = [], [], False
         for line in lines:
             if line.strip().lower() == ".control":
@@ -85,7 +107,7 @@ class Bench:
             elif line.strip().lower() == ".end":
                 continue
             elif line.startswith(".include ../netlist/"):
-                self.circuit.append(f".include {ROOT / 'netlist' / line.split('/')[-1]}")
+                self.circuit += schematic(ROOT / "netlist" / line.split("/")[-1], served)
             elif line.startswith(".include fixture.spice"):
                 self.circuit.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
             elif line.startswith(".include"):
@@ -103,16 +125,18 @@ def deck(title, header, netlist, body, control, settings):
 
 
 # The top level's loads on the integrating nodes as the design intends them: the balance MIM on
-# each of section 1's outputs and the wire estimates. They are stated here rather than read from the
-# top-level netlist, so a slip in those lines shows as a cutoff error of the model.
+# each of section 1's outputs and the drawn top level's own wiring. They are stated here rather than
+# read from the top level's extraction, so a slip in the drawn top level shows as a cutoff error of
+# the model. The wiring is the extracted macro's capacitance on each node less the sections' own
+# extraction on the ports that the node joins (signoff extract, capacitance only).
 TOP_LOADS = [
     ".subckt model_top_loads vss midp midn outp outn",
     "xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
     "xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
-    "cwmp midp vss 40f",
-    "cwmn midn vss 40f",
-    "cwop outp vss 40f",
-    "cwon outn vss 40f",
+    "cwmp midp vss 102f",
+    "cwmn midn vss 102f",
+    "cwop outp vss 86f",
+    "cwon outn vss 86f",
     ".ends model_top_loads",
 ]
 
@@ -171,14 +195,14 @@ def block_deck(header, netlist):
 
 
 def filter_ac_deck(header, netlist):
-    bench = Bench("ac")
+    bench = Bench("ac", netlist)
     control = [*bench.control, "let response = v(outp) - v(outn)", "wrdata filter_ac.txt response"]
     return deck("Arrevo model: whole filter response", header, netlist, bench.circuit, control,
                 header_settings(header))
 
 
 def ripple_ac_deck(header, netlist, seed):
-    bench = Bench("ripple")
+    bench = Bench("ripple", netlist)
     circuit = [line for line in bench.circuit]
     index = [number for number, line in enumerate(circuit) if line.startswith("vrail railsrc 0 ")]
     if len(index) != 1:
@@ -192,7 +216,7 @@ def ripple_ac_deck(header, netlist, seed):
 
 
 def ripple_tran_deck(header, netlist, seed, ripple_hz):
-    bench = Bench("ripple")
+    bench = Bench("ripple", netlist)
     header = mismatch_header(header, seed)
     return deck(f"Arrevo model: supply sawtooth at {ripple_hz:g} Hz, mismatch seed {seed}", header, netlist,
                 bench.circuit, bench.control, [*header_settings(header), f".param ripple_hz={ripple_hz:g}"])

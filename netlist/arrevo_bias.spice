@@ -113,10 +113,4 @@ xp2kick ibp2 p2kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29
 xdecp vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.4 pF to vdd, channel inverted
 xdecn vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.8 pF to vss at the line voltage
 
-* wire load estimates
-cwng ngate vss 30f $ gate line across five stacks
-cwpg pgate vss 30f $ gate line across three stacks
-cwsl sleep vss 5f
-cwen en vss 5f
-cwref iref vss 10f
 .ends arrevo_bias

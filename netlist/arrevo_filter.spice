@@ -14,16 +14,6 @@ xs2 vdd vss midp midn outn outp outp outn sen2p sen2n vcm ibn2 ibp2 en pre arrev
 * balance for the ADC's 1 pF on section 2
 xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 497 um2, 1 pF at 2 fF/um2
 xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ matched to xcbp
-
-* wire load estimates
-cwmp midp vss 40f $ section 1 to section 2, both gm inputs
-cwmn midn vss 40f
-cwop outp vss 40f $ section 2 to the pins, both gm B inputs
-cwon outn vss 40f
-cwb1 ibn1 vss 10f
-cwb2 ibn2 vss 10f
-cwb3 ibp1 vss 10f
-cwb4 ibp2 vss 10f
 .ends arrevo_filter_core
 
 .subckt arrevo_filter vdd vss inp inn outp outn vcm iref en pre

@@ -22,7 +22,25 @@ HEADER = """* tt
 
 
 def instances(text):
-    return [line.split()[0] for line in text.splitlines() if re.match(r"x\w+ ", line)]
+    """Instance names outside every subcircuit, in order."""
+    names, depth = [], 0
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            depth += 1
+        elif line.lower().startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and re.match(r"x\w+ ", line):
+            names.append(line.split()[0])
+    return names
+
+
+@pytest.fixture
+def cells(tmp_path):
+    """A run netlist that serves the extracted top level, as signoff writes it."""
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench model\n.subckt arrevo_filter vdd vss inp inn outp outn vcm iref en pre\n"
+                    "c1 outp vss 1f\n.ends\n.subckt arrevo_section a b\n.ends\n", encoding="utf-8")
+    return str(path)
 
 
 def test_mismatch_header_sets_switch_and_seed():
@@ -46,32 +64,58 @@ def test_settings_follow_the_bench_body():
     assert ".param MC_MM_SWITCH=1" in settings
 
 
-def test_ripple_ac_deck_is_the_ripple_circuit_with_an_ac_rail():
-    deck = model_bench.ripple_ac_deck(HEADER, "/run/cells.spice", 4)
+def test_ripple_ac_deck_is_the_ripple_circuit_with_an_ac_rail(cells):
+    deck = model_bench.ripple_ac_deck(HEADER, cells, 4)
     bench = (ROOT / "benches" / "ripple.sp").read_text()
     assert "vrail railsrc 0 dc {vdd} ac 1" in deck
     assert "pulse(" not in deck.split(".control")[0].split("vrail")[1].splitlines()[0]
     assert ".option seed=4" in deck and ".param MC_MM_SWITCH=1" in deck
-    assert f".include {ROOT / 'netlist' / 'arrevo_filter.spice'}" in deck
+    assert f".include {cells}" in deck
     # the same instances in the same order keep each seed's mismatch draw
     assert instances(deck) == instances(bench)
     body_end = deck.rindex(".endc")
     assert ".param vdd=1.8" in deck[body_end:]
 
 
-def test_ripple_transient_deck_keeps_the_bench_measurement():
-    deck = model_bench.ripple_tran_deck(HEADER, "/run/cells.spice", 9, 2.8e6)
+def test_ripple_transient_deck_keeps_the_bench_measurement(cells):
+    deck = model_bench.ripple_tran_deck(HEADER, cells, 9, 2.8e6)
     assert "meas tran out_pp pp differential from=10u to=20u" in deck
     assert "vrail railsrc 0 pulse(" in deck
     assert deck.rstrip().endswith(".param ripple_hz=2.8e+06\n.end")
     assert ".option seed=9" in deck
 
 
-def test_filter_ac_deck_keeps_the_cutoff_measure():
-    deck = model_bench.filter_ac_deck(HEADER, "/run/cells.spice")
+def test_filter_ac_deck_keeps_the_cutoff_measure(cells):
+    deck = model_bench.filter_ac_deck(HEADER, cells)
     assert "meas ac f3db when response_db=corner_db fall=last" in deck
     assert "wrdata filter_ac.txt response" in deck
     assert "MC_MM_SWITCH=0" in deck and "seed=1" in deck
+
+
+def test_served_top_level_replaces_the_schematic_one(cells):
+    deck = model_bench.filter_ac_deck(HEADER, cells)
+    subcircuits = re.findall(r"^\.subckt (\S+)", deck, flags=re.M)
+    assert subcircuits.count("arrevo_filter_core") == 1
+    assert "arrevo_filter" not in subcircuits
+
+
+def test_unserved_top_level_keeps_the_schematic_one(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt arrevo_section a b\n.ends\n", encoding="utf-8")
+    subcircuits = re.findall(r"^\.subckt (\S+)", model_bench.filter_ac_deck(HEADER, str(path)), flags=re.M)
+    assert subcircuits.count("arrevo_filter") == 1 and subcircuits.count("arrevo_filter_core") == 1
+
+
+def test_missing_run_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.filter_ac_deck(HEADER, str(tmp_path / "cells.spice"))
+
+
+def test_schematic_without_ends_fails(tmp_path):
+    path = tmp_path / "broken.spice"
+    path.write_text(".subckt arrevo_filter a b\nx1 a b cell\n", encoding="utf-8")
+    with pytest.raises(MeasurementError):
+        model_bench.schematic(path, {"arrevo_filter"})
 
 
 def test_block_deck_states_the_top_level_loads_itself():

@@ -121,18 +121,27 @@ def sfdr_spectrum(pyplot, runs, corner, tone, periods, label, out):
     figure.savefig(os.path.join(out, "sfdr_spectrum.png"), dpi=110)
 
 
-def layout(pyplot, runs, label, out):
-    path = os.path.join(runs, "section_layout_raw.png")
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: file not found")
+def layout(pyplot, runs, cell, label, out):
+    """The picture of one drawn cell, with its size and run in the footer."""
+    import klayout.db
+
+    path = os.path.join(runs, f"{cell}_layout_raw.png")
+    gds = os.path.join("build", "gds", f"arrevo_{cell}.gds")
+    for name in (path, gds):
+        if not os.path.isfile(name):
+            raise PlotError(f"{name}: file not found")
+    drawn = klayout.db.Layout()
+    drawn.read(gds)
+    outline = drawn.top_cell().dbbox()
     picture = pyplot.imread(path)
     height, width = picture.shape[:2]
     figure = pyplot.figure(figsize=(width / 110, height / 110 + 0.3), dpi=110)
     axes = figure.add_axes((0, 0.3 / (height / 110 + 0.3), 1, 1 - 0.3 / (height / 110 + 0.3)))
     axes.imshow(picture)
     axes.set_axis_off()
-    footer(figure, label)
-    figure.savefig(os.path.join(out, "section_layout.png"), dpi=110)
+    footer(figure, f"layout/plot_layout.py from {gds} (layout/arrevo_{cell}.py), "
+                   f"{outline.width():.0f} x {outline.height():.0f} um; {label}")
+    figure.savefig(os.path.join(out, f"{cell}_layout.png"), dpi=110)
 
 
 def main(argv=None):
@@ -148,13 +157,13 @@ def main(argv=None):
 
     try:
         magnitude(pyplot, arguments.runs, f"signoff sim ac at tt, slow_cold and fast_hot, "
-                  f"extracted section; {arguments.label}", arguments.out)
+                  f"extracted macro; {arguments.label}", arguments.out)
         wake(pyplot, arguments.runs, "slow_cold", 85, f"signoff sim wake at slow_cold, 85 C, "
-             f"extracted section; {arguments.label}", arguments.out)
+             f"extracted macro; {arguments.label}", arguments.out)
         sfdr_spectrum(pyplot, arguments.runs, "slow_cold", 50e3, 2, f"signoff sim sfdr at slow_cold, "
-                      f"extracted section; {arguments.label}", arguments.out)
-        layout(pyplot, arguments.runs, f"layout/plot_section.py from build/gds/arrevo_section.gds "
-               f"(layout/arrevo_section.py), 314 x 408 um; {arguments.label}", arguments.out)
+                      f"extracted macro; {arguments.label}", arguments.out)
+        for cell in ("section", "filter"):
+            layout(pyplot, arguments.runs, cell, arguments.label, arguments.out)
     except (PlotError, model_fit.MeasurementError, spectrum.WaveformError) as error:
         print(f"datasheet_plots.py: error: {error}", file=sys.stderr)
         return 1

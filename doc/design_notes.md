@@ -77,3 +77,29 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 ## Sequencer flow
 
 **The sequencer's leakage read low with three corners loaded.** With ff_100C_1v95 loaded as a third corner next to the slow and fast libraries, OpenSTA gave 618 nW, of which 249 nW for the flip-flops, while the library's own tables add up to about 357 nW for them. The flow script now reads leakage in a session of its own with only ff_100C_1v95 loaded, which gives 729 nW.
+
+## Drawn bias block
+
+**The first bias layout drew every wire a thousand times too small.** A klayout.db Region takes integer boxes, and a DBox inserted into it is read in database units. Every wire now goes through `to_itype(dbu)`.
+
+**The start-up testbench printed 0 us as its worst figure.** In an ngspice control block, `{$line}` in a vector name works in `let` and `meas` but not in an `if` condition. The testbench compares a plain vector instead.
+
+**The bias block could not be made 200 um wide.** For copy 2 of each mirror to be the mirror image of copy 1 with every centroid on the row's centre line, each stack needs four fingers, so the NMOS row holds 192 um of gate length. The block is 225.4 x 88.1 um.
+
+**An inspection copy of a signoff deck ran at 1.8 V.** signoff appends the corner's `.param vdd` after the control block, where it overrides the deck's own `.param vdd=1.8`. A copy cut off at `.control` loses it, so copies for reading operating points keep the deck's tail.
+
+**The bias clamp fault went uncaught once the top level had its layout.** Its build remade only the bias block's GDS, while every filter bench simulates the top level's GDS, which still held the clean block. Both circuit faults now rebuild `build/gds/arrevo_filter.gds`, which depends on the blocks below it.
+
+## Top level
+
+**Via pads on met5 broke the met5 spacing.** The via stack grows every pad to the kit's least met5 area (4 um2), so a 1.6 um pad became 2.55 um long and stuck out 0.475 um beside lines at the least spacing. A via4 under a met5 line is now drawn alone, enclosed by the line itself.
+
+**A shield's via4 fell outside its met5.** One tap was placed where that shield did not run. Taps now sit only where the shield runs.
+
+**The first extracted macro lost 6.6 dB of ripple rejection to the top level.** It gave 102.7 dB at tt and 200 kHz without mismatch, against 109.3 dB with the top level schematic. Section 2's MIM array has three outp lines and two outn lines, so midp and midn each crossed outp once more on met5 (about 0.45 fF a line), and outp, the upper line of the B-input bundle, lay nearer the midp/midn bundle than outn did. Section 1's common-mode ripple therefore reached section 2 as a differential signal. A 1.8 um met4 piece of outn under both lines at section 2's outn trunk and a met5 vss cover over the whole B bundle brought it to 110.4 dB at tt (108.4 dB worst, fast_hot at 2.8 MHz).
+
+**The top level's wiring moved the slow end of the cutoff inside 3%.** The extracted top level adds about 102 fF to each of midp and midn and 86 fF to each of outp and outn, where the schematic had estimated 40 fF, and the cutoff fell by about 0.5% (0.3600 MHz at slow_cold and 85 C, 2.9% inside the window). The MIM units went from 28.5 to 28.4 um, which gives 0.3622 to 0.6151 MHz (3.5% and 5.4% inside). The section's own row, whose window assumes Q = 1, now reads 0.2983 to 0.4986 MHz, 2.4% inside its fast end.
+
+**The LEF abstract gave the supply rings as one small piece each.** Magic takes a port's geometry from the piece of metal under its label, and the rings are cut into pieces by their via4 contacts, so vss came out as a 3 x 2.8 um rectangle and vdd as one via. The top level now draws a pin shape (datatype 16) with its name over each side of each ring and over each signal pin's stub, and Magic writes every named pin shape as a port of the pin. vdd reaches the right edge through a gap in the vss ring, so both rings have a pin at the macro's edge.
+
+**The model bench simulated the top level from its schematic.** Its decks inlined netlist/arrevo_filter.spice beside signoff's netlist, so the whole filter's response ran with a schematic top level. The bench now lists arrevo_filter and drops each subcircuit of a schematic file that signoff's netlist already serves, as signoff does for a plain deck, and its stated top-level loads carry the drawn wiring (102 and 86 fF) in place of the 40 fF estimates.
