@@ -117,8 +117,10 @@ def write_table(path, run, results, failures):
         "",
         "The model's ripple path has three independent degrees of freedom (node 1's capacitive feed and node",
         "2's conductive feed give the same output), while the transistors' transfer also carries the",
-        "common-mode loops' dynamics. The fit therefore leaves an error of a few dB near the filter's corner,",
-        "and the bench prints it as ripple_fit_error_db.",
+        "common-mode loops' dynamics. The fit therefore misses the transfer near and above the filter's",
+        "corner, by the worst fit error that each corner's heading gives (the bench's ripple_fit_error_db).",
+        "Where the model reads more rejection than the transistors, it is optimistic, and the transistors'",
+        "figures are the ones to design with.",
         "",
     ]
     for corner, (record, rows, _) in results.items():
