@@ -13,61 +13,63 @@ name plots these rows, with the seeds at every .ac point.
 
 The model's ripple path has three independent degrees of freedom (node 1's capacitive feed and node
 2's conductive feed give the same output), while the transistors' transfer also carries the
-common-mode loops' dynamics. The fit therefore leaves an error of a few dB near the filter's corner,
-and the bench prints it as ripple_fit_error_db.
+common-mode loops' dynamics. The fit therefore misses the transfer near and above the filter's
+corner, by the worst fit error that each corner's heading gives (the bench's ripple_fit_error_db).
+Where the model reads more rejection than the transistors, it is optimistic, and the transistors'
+figures are the ones to design with.
 
 ## tt
 
-Fitted seed 9, worst fit error 2.84 dB. Sawtooth check against the seed's transient: 73.7 dB (model) and 71.7 dB (transistors) at 200 kHz, 90.1 dB and 91.5 dB at 2.8 MHz.
+Fitted seed 8, worst fit error 11.29 dB. Sawtooth check against the seed's transient: 76.1 dB (model) and 72.5 dB (transistors) at 200 kHz, 108.3 dB and 98.3 dB at 2.8 MHz.
 
 | Frequency | Model | Fitted seed | Worst seed | Best seed |
 |---|---|---|---|---|
-| 10 kHz | 75.8 dB | 76.2 dB | 76.2 dB | 108.5 dB |
-| 21.5 kHz | 75.7 dB | 76.1 dB | 76.1 dB | 108.1 dB |
-| 46.4 kHz | 75.6 dB | 75.8 dB | 75.8 dB | 106.3 dB |
-| 100 kHz | 74.9 dB | 74.5 dB | 74.5 dB | 100.4 dB |
-| 216 kHz | 72.7 dB | 70.8 dB | 70.8 dB | 87.8 dB |
-| 464 kHz | 72.5 dB | 69.7 dB | 69.7 dB | 86.9 dB |
-| 1000 kHz | 80.0 dB | 78.4 dB | 78.4 dB | 91.5 dB |
-| 2155 kHz | 86.9 dB | 88.7 dB | 85.8 dB | 96.8 dB |
-| 4630 kHz | 92.7 dB | 93.7 dB | 91.0 dB | 101.3 dB |
-| 10000 kHz | 96.5 dB | 96.0 dB | 96.0 dB | 117.5 dB |
+| 10 kHz | 74.6 dB | 76.6 dB | 75.9 dB | 104.6 dB |
+| 21.5 kHz | 74.6 dB | 76.4 dB | 75.9 dB | 99.9 dB |
+| 46.4 kHz | 74.6 dB | 76.0 dB | 75.6 dB | 93.8 dB |
+| 100 kHz | 74.4 dB | 74.4 dB | 74.4 dB | 91.6 dB |
+| 216 kHz | 73.9 dB | 70.6 dB | 70.6 dB | 89.7 dB |
+| 464 kHz | 77.8 dB | 71.5 dB | 69.5 dB | 81.8 dB |
+| 1000 kHz | 91.8 dB | 83.7 dB | 75.4 dB | 97.4 dB |
+| 2155 kHz | 107.6 dB | 97.1 dB | 80.6 dB | 98.9 dB |
+| 4630 kHz | 111.3 dB | 101.7 dB | 85.9 dB | 105.0 dB |
+| 10000 kHz | 109.8 dB | 98.3 dB | 91.9 dB | 109.6 dB |
 
 ## slow_cold
 
-Fitted seed 9, worst fit error 1.99 dB. Sawtooth check against the seed's transient: 68.4 dB (model) and 67.3 dB (transistors) at 200 kHz, 86.5 dB and 87.8 dB at 2.8 MHz.
+Fitted seed 8, worst fit error 12.34 dB. Sawtooth check against the seed's transient: 70.0 dB (model) and 68.3 dB (transistors) at 200 kHz, 107.4 dB and 95.6 dB at 2.8 MHz.
 
 | Frequency | Model | Fitted seed | Worst seed | Best seed |
 |---|---|---|---|---|
-| 10 kHz | 69.5 dB | 69.7 dB | 69.7 dB | 103.6 dB |
-| 21.5 kHz | 69.4 dB | 69.6 dB | 69.6 dB | 97.8 dB |
-| 46.4 kHz | 69.2 dB | 69.4 dB | 69.4 dB | 91.3 dB |
-| 100 kHz | 68.5 dB | 68.4 dB | 68.4 dB | 88.5 dB |
-| 216 kHz | 66.3 dB | 65.4 dB | 65.4 dB | 80.7 dB |
-| 464 kHz | 68.8 dB | 67.0 dB | 67.0 dB | 82.2 dB |
-| 1000 kHz | 76.7 dB | 75.2 dB | 74.7 dB | 88.9 dB |
-| 2155 kHz | 83.5 dB | 85.0 dB | 82.2 dB | 92.9 dB |
-| 4630 kHz | 89.2 dB | 90.1 dB | 88.1 dB | 95.6 dB |
-| 10000 kHz | 92.9 dB | 92.4 dB | 92.4 dB | 114.8 dB |
+| 10 kHz | 68.0 dB | 69.6 dB | 69.6 dB | 94.6 dB |
+| 21.5 kHz | 67.9 dB | 69.6 dB | 69.6 dB | 91.5 dB |
+| 46.4 kHz | 67.9 dB | 69.3 dB | 69.3 dB | 86.9 dB |
+| 100 kHz | 67.6 dB | 68.3 dB | 68.3 dB | 86.2 dB |
+| 216 kHz | 67.2 dB | 65.7 dB | 65.7 dB | 88.1 dB |
+| 464 kHz | 73.9 dB | 70.1 dB | 66.6 dB | 78.5 dB |
+| 1000 kHz | 88.4 dB | 82.9 dB | 72.3 dB | 99.6 dB |
+| 2155 kHz | 107.3 dB | 96.6 dB | 77.7 dB | 96.7 dB |
+| 4630 kHz | 111.2 dB | 99.7 dB | 83.0 dB | 99.7 dB |
+| 10000 kHz | 107.5 dB | 95.1 dB | 89.0 dB | 108.3 dB |
 
 ## fast_hot
 
-Fitted seed 9, worst fit error 4.08 dB. Sawtooth check against the seed's transient: 77.1 dB (model) and 74.1 dB (transistors) at 200 kHz, 91.9 dB and 93.3 dB at 2.8 MHz.
+Fitted seed 8, worst fit error 9.36 dB. Sawtooth check against the seed's transient: 79.4 dB (model) and 74.5 dB (transistors) at 200 kHz, 106.2 dB and 98.8 dB at 2.8 MHz.
 
 | Frequency | Model | Fitted seed | Worst seed | Best seed |
 |---|---|---|---|---|
-| 10 kHz | 79.6 dB | 80.2 dB | 80.2 dB | 117.5 dB |
-| 21.5 kHz | 79.5 dB | 80.2 dB | 80.2 dB | 117.6 dB |
-| 46.4 kHz | 79.4 dB | 79.8 dB | 79.8 dB | 116.6 dB |
-| 100 kHz | 78.9 dB | 78.3 dB | 78.3 dB | 107.1 dB |
-| 216 kHz | 77.1 dB | 74.4 dB | 74.4 dB | 92.2 dB |
-| 464 kHz | 74.9 dB | 70.9 dB | 70.9 dB | 91.6 dB |
-| 1000 kHz | 81.4 dB | 79.4 dB | 79.4 dB | 92.3 dB |
-| 2155 kHz | 88.6 dB | 90.4 dB | 88.0 dB | 99.4 dB |
-| 4630 kHz | 94.6 dB | 95.5 dB | 92.8 dB | 105.2 dB |
-| 10000 kHz | 98.6 dB | 98.0 dB | 97.8 dB | 110.9 dB |
+| 10 kHz | 78.6 dB | 80.6 dB | 79.9 dB | 112.0 dB |
+| 21.5 kHz | 78.6 dB | 80.5 dB | 79.9 dB | 105.4 dB |
+| 46.4 kHz | 78.5 dB | 79.9 dB | 79.6 dB | 98.9 dB |
+| 100 kHz | 78.4 dB | 77.9 dB | 77.9 dB | 94.9 dB |
+| 216 kHz | 78.0 dB | 73.7 dB | 73.7 dB | 93.0 dB |
+| 464 kHz | 79.3 dB | 71.7 dB | 71.7 dB | 85.6 dB |
+| 1000 kHz | 91.4 dB | 83.0 dB | 77.2 dB | 95.9 dB |
+| 2155 kHz | 104.7 dB | 96.3 dB | 82.5 dB | 98.3 dB |
+| 4630 kHz | 109.8 dB | 103.0 dB | 87.9 dB | 111.1 dB |
+| 10000 kHz | 109.8 dB | 100.3 dB | 93.8 dB | 109.7 dB |
 
 ## Run
 
-Made by `make model-sweep` (model/model_sweep.py) with signoff/arrevo.toml, at commit 2750fce, on 2026-12-23.
+Made by `make model-sweep` (model/model_sweep.py) with signoff/arrevo.toml, at commit 8bc10d3, on 2026-12-23.
 Every corner ran.
