@@ -134,11 +134,11 @@ node.
      - Covered by
    * - fs, 85 C, in power-down: the vdd pin draws 62 nA at 1.62 V and at 1.98 V, against 18.5 nA at ff. The PMOS loads and cascodes (gates at vdd) leak about 7.7 nA into each output node, and the precharge gates carry it to vcm. The stretch figure of 20 nA holds only at ff
      - moderate
-     - The power-down row runs in the crossings configuration at 85 C for ff, fs, sf, ss and tt at both supply ends, and the datasheet states the worst process. The leak itself is cut with the sleep state of the mode changes, with a target of 30 nA at every process.
+     - The power-down row runs in the crossings configuration at 85 C for ff, fs, sf, ss and tt at both supply ends, and the datasheet states the worst process (fs, 62.0 nA). Cutting the leak itself, with a target of 30 nA at every process, belongs to the sleep state of the mode changes and is not done yet.
      - row powerdown_current of the crossings configuration
    * - fast_hot, 200 kHz: the model reads 77.1 dB of ripple rejection against 74.1 dB from the transistors' transient on the same seed (slow_cold 1.1 dB, tt 2.0 dB optimistic), so a chip simulation on the model under-counts the ripple
      - moderate
-     - The ripple path is to be fitted so that the model is never more than 1 dB optimistic at 200 kHz and 2.8 MHz at any corner.
+     - The ripple path is to be fitted so that the model is never more than 1 dB optimistic at 200 kHz and 2.8 MHz at any corner. Not done yet, and on the extracted macro the model reads up to 5.0 dB (200 kHz) and 11.8 dB (2.8 MHz) too much rejection.
      - a row of the model bench on its optimism in dB (not built yet)
 
 Plan for the whole macro and the bandwidth modes
@@ -179,8 +179,8 @@ and arithmetic only.
      - LVS in the bias and macro configurations
    * - slow_cold: one 28.5 um unit as the balance MIM is 1.63 pF, which lifts section 1's node from 12.30 to 13.0 pF, drops Q from 0.912 to 0.887 and the cutoff to 0.346 MHz
      - moderate
-     - The balance stays at 1 pF, a 22.3 um square.
-     - row cutoff
+     - The balance stays at 1 pF, a 22.3 um square, drawn so in the top level.
+     - row cutoff on the extracted macro
    * - bw = 1: each switched plate (about 2,860 um2 a node) passes nearly all of its coupling into its node, and with about 44 kOhm of gain at 200 kHz, 0.6 fF of p/n difference in coupling to a line that follows vdd costs the 90 dB symmetry target
      - moderate
      - The switched units sit over field and are routed and shielded like the integrating nodes. Only fixed units may go over devices.

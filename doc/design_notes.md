@@ -103,3 +103,5 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 **The LEF abstract gave the supply rings as one small piece each.** Magic takes a port's geometry from the piece of metal under its label, and the rings are cut into pieces by their via4 contacts, so vss came out as a 3 x 2.8 um rectangle and vdd as one via. The top level now draws a pin shape (datatype 16) with its name over each side of each ring and over each signal pin's stub, and Magic writes every named pin shape as a port of the pin. vdd reaches the right edge through a gap in the vss ring, so both rings have a pin at the macro's edge.
 
 **The model bench simulated the top level from its schematic.** Its decks inlined netlist/arrevo_filter.spice beside signoff's netlist, so the whole filter's response ran with a schematic top level. The bench now lists arrevo_filter and drops each subcircuit of a schematic file that signoff's netlist already serves, as signoff does for a plain deck, and its stated top-level loads carry the drawn wiring (102 and 86 fF) in place of the 40 fF estimates.
+
+**The model's ripple path grew optimistic on the extracted macro.** With the bias block, the top level and the kit inverters extracted, every device of the mismatch samples draws anew, and the seed with the largest transfer at 200 kHz (now seed 8 at every corner) falls off more slowly above the cutoff than the model's four ripple terms can follow. The fit error rose from 2 to 4 dB to 9 to 12 dB, and the model now reads 1.6 to 5.0 dB more rejection than that seed's transient at 200 kHz and 7.4 to 11.8 dB more at 2.8 MHz. No row holds the ripple path's accuracy yet, so the model stays as it is and the datasheet quotes the transistors' figures.
