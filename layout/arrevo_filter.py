@@ -229,7 +229,7 @@ def draw_rings(top, outline):
         for x in (outer.left + middle, outer.right - middle):
             y = outer.bottom + 1.0
             while y + 0.8 < outer.top - 1.0:
-                if not (net == "vss" and x > outline.center().x and tab[0] - RING_SPACE - 1.0 < y + 0.4 < tab[1] + RING_SPACE + 1.0):
+                if not (net == "vss" and x > outline.center().x and gap[0] - 1.0 < y + 0.4 < gap[1] + 1.0):
                     box("via4", x - 0.4, y, x + 0.4, y + 0.8)
                 y += VIA4_PITCH
     devices.label(layout, top, "met5", "vss", (outline.left + RING_WIDTH / 2, outline.center().y))
