@@ -6,7 +6,7 @@ CONFIG := signoff/arrevo.toml
 
 .PHONY: all lef setup test test-tools function signoff datasheet-plots clean
 
-all: build/sequencer.vvp build/gds/arrevo_section.gds build/gds/arrevo_bias.gds build/gds/arrevo_filter.gds build/lef/arrevo_filter.lef
+all: build/sequencer.vvp build/gds/arrevo_section.gds build/gds/arrevo_bias.gds build/gds/arrevo_buffer.gds build/gds/arrevo_filter.gds build/lef/arrevo_filter.lef
 
 # drawn integrator section
 build/gds/arrevo_section.gds: layout/arrevo_section.py layout/devices.py
@@ -18,9 +18,14 @@ build/gds/arrevo_bias.gds: layout/arrevo_bias.py layout/devices.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/arrevo_bias.py $@
 
-# drawn top level: both sections, the bias block, balance MIMs, rings and pins
-build/gds/arrevo_filter.gds: layout/arrevo_filter.py layout/devices.py build/gds/arrevo_section.gds build/gds/arrevo_bias.gds
-	$(PYTHON_EXE) layout/arrevo_filter.py build/gds/arrevo_section.gds build/gds/arrevo_bias.gds $@
+# drawn output buffer
+build/gds/arrevo_buffer.gds: layout/arrevo_buffer.py layout/devices.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/arrevo_buffer.py $@
+
+# drawn top level: both sections, the bias block, the buffer, balance MIMs, rings and pins
+build/gds/arrevo_filter.gds: layout/arrevo_filter.py layout/devices.py build/gds/arrevo_section.gds build/gds/arrevo_bias.gds build/gds/arrevo_buffer.gds
+	$(PYTHON_EXE) layout/arrevo_filter.py build/gds/arrevo_section.gds build/gds/arrevo_bias.gds build/gds/arrevo_buffer.gds $@
 
 # LEF abstract of the macro, written by Magic. lef/arrevo_filter.lef is its committed copy, which
 # `make lef` renews and the macro configuration holds equal to a fresh one.
@@ -38,6 +43,7 @@ lef: build/lef/arrevo_filter.lef
 include rtl/rtl.mk
 include flow/flow.mk
 include model/model.mk
+include benches/sar.mk
 
 test: test-tools test-rtl
 

@@ -20,11 +20,11 @@ rin sn inn 5k
 
 * Loop opened between each output and its sense input. The output node is far
 * lower in impedance than the amplifier's gates, so voltage injection is valid.
-xdut rail 0 inp inn outp outn vcm iref en pre midp midn sen1p sen1n sen2p sen2n arrevo_filter_core
+xdut rail 0 inp inn outp outn vcm iref en pre midp midn lowp lown sen1p sen1n sen2p sen2n arrevo_filter_core
 vj1p midp sen1p dc 0 ac 1
 vj1n midn sen1n dc 0 ac 1
-vj2p outp sen2p dc 0 ac 0
-vj2n outn sen2n dc 0 ac 0
+vj2p lowp sen2p dc 0 ac 0
+vj2n lown sen2n dc 0 ac 0
 
 cadcp outp 0 1p
 cadcn outn 0 1p
@@ -46,7 +46,7 @@ alter vj1n acmag=0
 alter vj2p acmag=1
 alter vj2n acmag=1
 ac dec 40 10 1g
-let loop2 = -(v(outp)+v(outn))/(v(sen2p)+v(sen2n))
+let loop2 = -(v(lowp)+v(lown))/(v(sen2p)+v(sen2n))
 let loop2_db = db(loop2)
 let loop2_deg = 180/pi*cph(loop2)
 meas ac dc2_db find loop2_db at=10

@@ -1,4 +1,4 @@
-"""Arrevo top level, drawn from the section and bias GDS: python arrevo_filter.py SECTION.gds BIAS.gds OUT.gds"""
+"""Arrevo top level, drawn from the section, bias and buffer GDS: python arrevo_filter.py SECTION.gds BIAS.gds BUFFER.gds OUT.gds"""
 
 import os
 import sys
@@ -22,20 +22,26 @@ LINE_WIDTH, LINE_PITCH = 0.6, 1.4
 WIDE_WIDTH, WIDE_PITCH = 1.6, 3.2
 MIM_CLEAR = 0.92
 
-# balance MIMs, 1 pF a side
-BALANCE_SIZE = 22.3
-BALANCE_BOTTOM = -44.0
+# balance MIMs for the buffer's inputs and their wiring, left of the buffer over section 1's corner
+BALANCE_SIZE = 7.0
+BALANCE_RIGHT = -20.0
+BALANCE_BOTTOM = -30.0
+BALANCE_LINES = {"n": -33.0, "p": -35.0}
+
+# output buffer over section 2's output trunks, clear of the section's metal below it
+BUFFER_BOTTOM = -47.0
+GAP_LINE = -0.3
 
 # section ports in its own coordinates, checked against its GDS
-TRUNKS = {"ibp": (-163.165, -366.14), "pre": (-158.965, -374.145), "en": (-157.565, -375.945),
-          "vcm": (-156.165, -377.745), "ibn": (-153.365, -399.335)}
+TRUNKS = {"ibp": (-163.165, -369.44), "pre": (-158.965, -377.445), "en": (-157.565, -379.245),
+          "vcm": (-156.165, -381.045), "ibn": (-153.365, -402.635)}
 VDD_TRUNK, VDD_TOP = -160.365, -2.78
-LEFT_VSS, LEFT_VSS_SPAN = [-149.165, -146.365, -143.565, -140.765, -137.965], (-406.275, -0.98)
-RIGHT_VSS, RIGHT_VSS_SPAN = [137.965, 140.765, 143.565, 146.365, 149.165], (-406.275, -47.97)
-OUTPUTS, OUTPUT_SPAN = {"p": 139.365, "n": 142.165}, (-266.41, -55.95)
-GATE_BUSES = {"a": (-92.285, -68.905), "b": (68.905, 92.285), "sense": (-15.4, 15.4)}
-INPUT_Y = {"p": -101.315, "n": -100.415}
-SENSE_Y = {"p": -276.015, "n": -274.215}
+LEFT_VSS, LEFT_VSS_SPAN = [-149.165, -146.365, -143.565, -140.765, -137.965], (-409.575, -0.98)
+RIGHT_VSS, RIGHT_VSS_SPAN = [137.965, 140.765, 143.565, 146.365, 149.165], (-409.575, -47.97)
+OUTPUTS, OUTPUT_SPAN = {"p": 139.365, "n": 142.165}, (-269.71, -55.95)
+GATE_BUSES = {"a": (-94.485, -71.105), "b": (71.105, 94.485), "sense": (-15.4, 15.4)}
+INPUT_Y = {"p": -102.965, "n": -102.065}
+SENSE_Y = {"p": -279.315, "n": -277.515}
 BUS_HALF = 0.2
 
 # channel under the sections from the top down, and the bottom pins from the bias block outward
@@ -143,9 +149,10 @@ def read_bias(path):
     return bias, outline, ports
 
 
-def build(section_path, bias_path, out_path):
+def build(section_path, bias_path, buffer_path, out_path):
     section = read_section(section_path)
     bias, bias_box, bias_ports = read_bias(bias_path)
+    buffer, buffer_ports = read_buffer(buffer_path)
     top = layout.create_cell("arrevo_filter")
     outline = section.dbbox()
 
@@ -158,6 +165,11 @@ def build(section_path, bias_path, out_path):
 
     top.insert(db.DCellInstArray(section.cell_index(), db.DTrans(db.DVector(-shift, 0))))
     top.insert(db.DCellInstArray(section.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(shift, 0))))
+
+    # The buffer's axis is the vss trunk between section 2's output trunks, so its input stubs land on them.
+    buffer_at = db.DVector(at(1, RIGHT_VSS[1]), BUFFER_BOTTOM)
+    top.insert(db.DCellInstArray(buffer.cell_index(), db.DTrans(buffer_at)))
+    buffer_ports = {name: point + buffer_at for name, point in buffer_ports.items()}
 
     # channel tracks under the sections, then the bias block, centred
     first = outline.bottom - CHANNEL_CLEAR - LINE_WIDTH / 2
@@ -174,10 +186,11 @@ def build(section_path, bias_path, out_path):
     ceiling = outline.top + TOP_CLEAR + RING
     draw_rings(top, db.DBox(left, floor, -left, ceiling))
 
-    draw_channel(top, at, tracks, ports, bias_top)
+    draw_channel(top, at, tracks, ports, bias_top, buffer_ports["ibn"])
     draw_bottom_pins(top, tracks, bias_box.left)
     draw_bias_supply(top, ports, bias_box.bottom)
     draw_top_straps(top, at)
+    draw_buffer(top, at, buffer_ports)
     draw_inputs(top, at)
     draw_balance(top, at)
     shield = draw_b_inputs(top, at)
@@ -191,6 +204,23 @@ def build(section_path, bias_path, out_path):
     # the outline's lower-left corner is the origin
     top.transform(db.DTrans(db.DVector(-left, -floor)))
     layout.write(out_path)
+
+
+def read_buffer(path):
+    """The buffer's cells, renamed where another block uses the same name, and its met3 ports: {port: point}."""
+    source = db.Layout()
+    source.read(path)
+    taken = {cell.name for cell in layout.each_cell()}
+    for cell in source.each_cell():
+        if cell.name != "arrevo_buffer" and cell.name in taken:
+            cell.name = "arrevo_buffer_" + cell.name
+    buffer = layout.create_cell("arrevo_buffer")
+    buffer.copy_tree(source.cell("arrevo_buffer"))
+    ports = {shape.dtext.string: db.DPoint(shape.dtext.x, shape.dtext.y)
+             for shape in buffer.shapes(devices.layer(layout, "met3.label")).each(db.Shapes.STexts)}
+    assert set(ports) == {"inp", "inn", "ibn", "outp", "outn", "senp", "senn"}, f"buffer ports {sorted(ports)}"
+    assert abs(ports["inp"].x - (OUTPUTS["n"] - OUTPUTS["p"]) / 2) < 0.001, "the buffer's inputs do not meet section 2's trunks"
+    return buffer, ports
 
 
 # rings
@@ -238,7 +268,7 @@ def draw_rings(top, outline):
 
 # channel, bias block and bottom pins
 
-def draw_channel(top, at, tracks, ports, bias_top):
+def draw_channel(top, at, tracks, ports, bias_top, buffer_ibn):
     """The sections' left-channel trunks carried down to the channel under them, one met4 track a net. Each
     current line runs only to its own section."""
     reach = rings["vdd"].left + RING_WIDTH + 2.5
@@ -250,6 +280,12 @@ def draw_channel(top, at, tracks, ports, bias_top):
         for side, number in ((-1, 1), (1, 2)):
             stub, end = ports[f"{net}{number}"][0], at(side, TRUNKS[net][0])
             hline("met4", track_y[net], stub - side * LINE_WIDTH / 2, end + side * LINE_WIDTH / 2)
+
+    # Section 2's NMOS line also feeds the buffer's tails, up the gap between the sections, which is walled by
+    # both sections' outer vss trunks.
+    hline("met4", track_y["ibn"], buffer_ibn.x - LINE_WIDTH / 2, ports["ibn2"][0])
+    vline("met3", buffer_ibn.x, track_y["ibn"] - LINE_WIDTH / 2, buffer_ibn.y)
+    tap(top, "met3", "met4", buffer_ibn.x, track_y["ibn"])
 
     # section trunks down to their tracks
     for side in (-1, 1):
@@ -320,14 +356,33 @@ def draw_top_straps(top, at):
             vline("met3", at(side, x), LEFT_VSS_SPAN[1], vss_high)
             via(top, "met3", "met4", at(side, x) - 0.3, vss_low, at(side, x) + 0.3, vss_high)
 
-    # Section 2's outputs go straight up to the top edge, between vss lines that strap its right channel.
+
+
+# output buffer
+
+def draw_buffer(top, at, ports):
+    """Section 2's output trunks and the vss trunks between them run straight up into the buffer's input stubs.
+    Each output joins its sense gate over the buffer's top edge and goes on up to its pin. A met4 tab takes the
+    buffer's vdd strap up to the vdd ring right of its opening."""
+    # The buffer's vss stubs sit 0.2 um closer to its axis than these trunks, so a trunk only abuts its stub.
     for x in RIGHT_VSS[:3]:
-        vline("met3", at(1, x), RIGHT_VSS_SPAN[1], vss_high)
-        via(top, "met3", "met4", at(1, x) - 0.3, vss_low, at(1, x) + 0.3, vss_high)
+        vline("met3", at(1, x), RIGHT_VSS_SPAN[1], BUFFER_BOTTOM)
     for pole, x in OUTPUTS.items():
-        vline("met3", at(1, x), OUTPUT_SPAN[1], vss_high)
-        devices.label(layout, top, "met3", "out" + pole, (at(1, x), vss_high - 0.1))
-        devices.pin(layout, top, "met3", "out" + pole, db.DBox(at(1, x) - LINE_WIDTH / 2, vss_high - RING, at(1, x) + LINE_WIDTH / 2, vss_high))
+        vline("met3", at(1, x), OUTPUT_SPAN[1], BUFFER_BOTTOM + 0.6)
+
+    vss_high = band("vss", "top")[1]
+    for pole in "pn":
+        out, sense = ports["out" + pole], ports["sen" + pole]
+        edge = out.y + 0.3
+        box("met3", min(out.x, sense.x) - LINE_WIDTH / 2, edge, max(out.x, sense.x) + LINE_WIDTH / 2, edge + LINE_WIDTH)
+        vline("met3", out.x, out.y, vss_high)
+        devices.label(layout, top, "met3", "out" + pole, (out.x, vss_high - 0.1))
+        devices.pin(layout, top, "met3", "out" + pole, db.DBox(out.x - LINE_WIDTH / 2, vss_high - RING, out.x + LINE_WIDTH / 2, vss_high))
+
+    strap = ports["outp"].y + 0.3
+    vdd_low, vdd_high = band("vdd", "top")
+    left = OPENING[1] + 2.0
+    box("met4", left, strap - 0.9, left + 10.0, vdd_high)
 
 
 # inputs
@@ -359,26 +414,29 @@ def draw_inputs(top, at):
 # balance MIMs
 
 def draw_balance(top, at):
-    """The pair sits over section 1's right channel, mirrored about its middle vss trunk, so that midp and midn
-    reach their top plates by equal lines."""
+    """The pair sits left of the buffer over section 1's corner. Each of section 1's output trunks runs up to its own
+    met4 line, which turns left under the pair and up into its MIM's top plate; the vss trunk between them runs on
+    as a shield."""
     cell, pins = devices.mim(layout, BALANCE_SIZE, BALANCE_SIZE, name="balance_mim")
     outline = pins["bbox"]
-    axis = at(-1, RIGHT_VSS[1])
-    reach = BALANCE_BOTTOM - MIM_CLEAR
-    for pole, x in (("p", axis - outline.right), ("n", axis - outline.left)):
-        vector = db.DVector(x, BALANCE_BOTTOM - outline.bottom)
+    lowest = 0.0
+    for pole, right in (("n", BALANCE_RIGHT), ("p", BALANCE_RIGHT - outline.width() - MIM_CLEAR - 2.0)):
+        vector = db.DVector(right - outline.right, BALANCE_BOTTOM - outline.bottom)
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(vector)))
         plate = pins["top"][0][1].moved(vector)
+        line, y = at(-1, OUTPUTS[pole]), BALANCE_LINES[pole]
+        riser = plate.center().x
+        vline("met3", line, OUTPUT_SPAN[1], y + 0.3)
+        via(top, "met3", "met4", line - 0.3, y - 0.3, line + 0.3, y + 0.3)
+        hline("met4", y, riser - 0.3, line + 0.3)
+        vline("met4", riser, y - 0.3, plate.top)
+        lowest = min(lowest, vector.x + pins["bottom"][0][1].left) if pole == "p" else vector.x
 
-        # output trunk up to just under the MIM, then met4 into the top plate's strip
-        line = at(-1, OUTPUTS[pole])
-        vline("met3", line, OUTPUT_SPAN[1], reach)
-        via(top, "met3", "met4", line - 0.3, reach - 0.6, line + 0.3, reach)
-        vline("met4", line, reach - 0.6, plate.top)
-
-    # vss trunks on either side of the lines and between them join the bottom plates
-    for x in RIGHT_VSS[:3]:
-        vline("met3", at(-1, x), RIGHT_VSS_SPAN[1], BALANCE_BOTTOM + 0.5)
+    # vss trunks up to the bottom plates' strips, and one met3 strap along both strips
+    strip = db.DBox(lowest, BALANCE_BOTTOM, at(-1, RIGHT_VSS[0]) + 0.3, BALANCE_BOTTOM + devices.MIM_STRIP)
+    box("met3", strip.left, strip.bottom, strip.right, strip.top)
+    for x in RIGHT_VSS[:2]:
+        vline("met3", at(-1, x), RIGHT_VSS_SPAN[1], strip.top)
 
 
 # section 2's outputs to both B inputs
@@ -480,4 +538,4 @@ def draw_sense(top, at, side):
 
 
 if __name__ == "__main__":
-    build(*sys.argv[1:4])
+    build(*sys.argv[1:5])

@@ -127,22 +127,22 @@ def deck(title, header, netlist, body, control, settings):
 # The top level's loads on the integrating nodes as the design intends them: the balance MIM on
 # each of section 1's outputs and the drawn top level's own wiring. They are stated here rather than
 # read from the top level's extraction, so a slip in the drawn top level shows as a cutoff error of
-# the model. The wiring is the extracted macro's capacitance on each node less the sections' own
-# extraction on the ports that the node joins (signoff extract, capacitance only).
+# the model. The wiring is the extracted macro's capacitance on each node less the sections' and the
+# buffer's own extraction on the ports that the node joins (signoff extract, capacitance only).
 TOP_LOADS = [
     ".subckt model_top_loads vss midp midn outp outn",
-    "xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
-    "xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
-    "cwmp midp vss 102f",
-    "cwmn midn vss 102f",
-    "cwop outp vss 86f",
-    "cwon outn vss 86f",
+    "xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+    "xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+    "cwmp midp vss 99f",
+    "cwmn midn vss 99f",
+    "cwop outp vss 77f",
+    "cwon outn vss 77f",
     ".ends model_top_loads",
 ]
 
 
 def block_circuit(tag, section1, section2, nodes):
-    """Bias, both sections and the top-level loads. sectionN gives (A+, A-, B+, B-, out+, out-)."""
+    """Bias, both sections, the top-level loads and the output buffer. sectionN gives (A+, A-, B+, B-, out+, out-)."""
     midp, midn, outp, outn = nodes
     lines = [f"* {tag}",
              f"xref_{tag} refrail iref_{tag} bench_iref",
@@ -153,6 +153,8 @@ def block_circuit(tag, section1, section2, nodes):
         lines.append(f"xs{index}_{tag} rail 0 {a_p} {a_n} {b_p} {b_n} {o_p} {o_n} {o_p} {o_n} vcm_{tag} "
                      f"ibn{index}_{tag} ibp{index}_{tag} en pre arrevo_section")
     lines.append(f"xloads_{tag} 0 {midp} {midn} {outp} {outn} model_top_loads")
+    lines.append(f"xbuf_{tag} rail 0 {outp} {outn} pinp_{tag} pinn_{tag} pinp_{tag} pinn_{tag} ibn2_{tag} arrevo_buffer")
+    lines += [f"cadcp_{tag} pinp_{tag} 0 {ADC_LOAD}", f"cadcn_{tag} pinn_{tag} 0 {ADC_LOAD}"]
     return lines
 
 
@@ -161,8 +163,8 @@ def block_deck(header, netlist):
 
     Circuits a and b hold the section outputs at 0.9 V through 0 V sources and drive one input pair
     of each section. Circuit n1 drives section 1 open loop into its loads (balance MIMs, wires,
-    section 2's A inputs). Circuit n2 drives section 2 as the lossy integrator it is, into the ADC,
-    its wires and section 1's B inputs.
+    section 2's A inputs). Circuit n2 drives section 2 as the lossy integrator it is, into the output
+    buffer, its wires and section 1's B inputs. Every circuit's buffer drives the ADC's capacitance.
     """
     body = [".include " + str(ROOT / "benches" / "fixture.spice"), *TOP_LOADS,
             "vrail rail 0 {vdd}", "vref refrail 0 {vdd}", "vcm vcmsrc 0 0.9", "vquiet quiet 0 0.9",
@@ -180,7 +182,6 @@ def block_deck(header, netlist):
         feedback = ("quiet", "quiet") if tag == "n1" else (outn, outp)
         body += block_circuit(tag, (*first_inputs, *feedback, midp, midn),
                               (*second_inputs, outn, outp, outp, outn), (midp, midn, outp, outn))
-        body += [f"cadcp_{tag} {outp} 0 {ADC_LOAD}", f"cadcn_{tag} {outn} 0 {ADC_LOAD}"]
     control = ["ac dec 40 1k 10meg",
                "let drive = v(drivep) - v(driven)",
                "let gm_a1 = (i(vh1p_a) - i(vh1n_a))/2/drive",

@@ -15,18 +15,18 @@ XCM vdd vss senp senn vcm cmfb ibn pcas arrevo_cmfb
 XPRE vdd vss outp outn vcm pre arrevo_precharge
 
 * integrating capacitors, 6 units of about 1.6 pF per node, sized to centre the cutoff of the extracted filter
-XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
-XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4
+XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
 
 * NMOS bias diode, 5 units
 XMndiode1 nrep ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

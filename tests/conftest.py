@@ -18,12 +18,13 @@ sys.path.insert(0, str(MODEL))
 STEP = 10e-9
 
 
-def write_wrdata(path, time, value):
+def write_wrdata(path, time, *values, names=("v(outp)-v(outn)",), scale="time"):
     """Write a file the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    assert len(values) == len(names)
     with open(path, "w", encoding="ascii") as handle:
-        handle.write(f" {'time':<15} {'v(outp)-v(outn)':<15}\n")
-        for moment, sample in zip(time, value):
-            handle.write(f" {moment:.8e} {sample: .8e} \n")
+        handle.write(" " + " ".join(f"{name:<15}" for name in (scale, *names)) + "\n")
+        for row in zip(time, *values):
+            handle.write(f" {row[0]:.8e}" + "".join(f" {sample: .8e}" for sample in row[1:]) + " \n")
 
 
 @pytest.fixture

@@ -121,10 +121,16 @@ def test_schematic_without_ends_fails(tmp_path):
 def test_block_deck_states_the_top_level_loads_itself():
     deck = model_bench.block_deck(HEADER, "/run/cells.spice")
     assert "arrevo_filter.spice" not in deck
-    assert re.search(r"^xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3$", deck, flags=re.M)
-    assert re.search(r"^xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3$", deck, flags=re.M)
+    assert re.search(r"^xcbp midp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7$", deck, flags=re.M)
+    assert re.search(r"^xcbn midn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7$", deck, flags=re.M)
     assert len(re.findall(r"^xloads_\w+ .* model_top_loads$", deck, flags=re.M)) == 4
-    assert len(re.findall(r"^cadc[pn]_n[12] o2[pn]_n[12] 0 1p$", deck, flags=re.M)) == 4
+
+    # Section 2's nodes drive the buffer, and only the buffer drives the ADC's capacitance.
+    assert len(re.findall(r"^xbuf_(\w+) rail 0 (\S+) (\S+) pinp_\1 pinn_\1 pinp_\1 pinn_\1 ibn2_\1 arrevo_buffer$",
+                          deck, flags=re.M)) == 4
+    assert re.search(r"^xbuf_n2 rail 0 o2p_n2 o2n_n2 ", deck, flags=re.M)
+    assert len(re.findall(r"^cadc[pn]_(\w+) pin[pn]_\1 0 1p$", deck, flags=re.M)) == 8
+    assert not re.search(r"^cadc\S* o2", deck, flags=re.M)
 
 
 def test_block_deck_measures_every_transconductor():

@@ -30,11 +30,32 @@ def default_path(name):
 
 
 def read_waveform(path):
-    """Read a two-column ngspice wrdata file and return (time, value) arrays.
+    """Read a two-column ngspice wrdata file and return (time, value) arrays."""
+    time, (value,) = read_waveforms(path, 1)
+    return time, value
+
+
+def read_waveforms(path, count):
+    """Read an ngspice wrdata file of `count` vectors and return (time, list of value arrays).
 
     The deck must write it after `set wr_singlescale`, `set wr_vecnames` and `linearize`,
-    so the file holds one header line of names and then rows of time and value.
+    so the file holds one header line of names and then rows of time and values.
     """
+    data = read_table(path, count + 1, 2)
+    time = data[:, 0]
+
+    # Uniform time step
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0 or np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        raise WaveformError(
+            f"{path}: time step is not uniform (from {steps.min():.4g} to {steps.max():.4g} s), "
+            "linearize the vector before wrdata")
+    return time, [data[:, column] for column in range(1, count + 1)]
+
+
+def read_table(path, columns, least_rows):
+    """Read a wrdata file of exactly `columns` columns under one header line, as an array of rows."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -51,35 +72,26 @@ def read_waveform(path):
     number, header = numbered[0]
     if _numeric(header):
         raise WaveformError(f"{path}: line {number} is data, expected a header of vector names")
-    if len(header) != 2:
+    if len(header) != columns:
         raise WaveformError(
-            f"{path}: header names {len(header)} columns, expected time and one vector")
+            f"{path}: header names {len(header)} columns, expected the scale and {columns - 1} vectors")
 
-    # Rows of time and value
+    # Rows of numbers
     rows = []
     for number, fields in numbered[1:]:
-        if len(fields) != 2:
-            raise WaveformError(f"{path}: line {number} has {len(fields)} columns, expected 2")
+        if len(fields) != columns:
+            raise WaveformError(f"{path}: line {number} has {len(fields)} columns, expected {columns}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise WaveformError(f"{path}: line {number} is not numeric") from None
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: {len(rows)} samples, a waveform needs at least 2")
+    if len(rows) < least_rows:
+        raise WaveformError(f"{path}: {len(rows)} rows, the file needs at least {least_rows}")
 
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: waveform contains nan or inf")
-    time, value = data[:, 0], data[:, 1]
-
-    # Uniform time step
-    steps = np.diff(time)
-    step = (time[-1] - time[0]) / (len(time) - 1)
-    if step <= 0 or np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
-        raise WaveformError(
-            f"{path}: time step is not uniform (from {steps.min():.4g} to {steps.max():.4g} s), "
-            "linearize the vector before wrdata")
-    return time, value
+        raise WaveformError(f"{path}: file contains nan or inf")
+    return data
 
 
 def _numeric(fields):

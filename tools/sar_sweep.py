@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Table of SAR sampling droop against sample rate from a `signoff sim sar --at fs=...` run."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import spectrum
+
+
+class SweepError(Exception):
+    """A sweep folder that the table cannot be built from."""
+
+
+PAGE = """\
+# Output droop under a SAR ADC
+
+The SAR ADC that reads outp and outn connects a 1 pF sampling capacitor to each output for the first half
+of every sample period (track) and returns it to its own 0.9 V common mode for the second half, so every
+sample takes charge from the filter. The sar testbench places that front end, built from kit transmission
+gates and MIM capacitors, on the extracted macro. It takes the ac gain at 400 kHz into a static 1 pF on
+each output, then drives a 400 kHz tone of 200 mVpp differential and fits a sine to the capacitor voltage
+held at the end of each track phase. Droop is the static gain less the sampled gain, so a positive droop
+means the ADC sees a smaller tone.
+
+| Sample rate | Static gain | Sampled gain | Droop |
+|---|---|---|---|
+{rows}
+
+The figures come from the extracted macro at the typical corner ({label}).
+The row sar_droop holds the droop to at most 0.2 dB at 16 MS/s.
+"""
+
+
+def printed(path, name):
+    try:
+        text = path.read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: cannot read ({error})") from None
+    matches = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
+    if len(matches) != 1:
+        raise SweepError(f"{path}: {name} printed {len(matches)} times, expected once")
+    try:
+        return float(matches[0])
+    except ValueError:
+        raise SweepError(f"{path}: {name} = {matches[0]} is not a number") from None
+
+
+def sweep_rows(out, rates):
+    """Figures of every run at the corner's own temperature, one for each rate in `rates`."""
+    found = {}
+    for folder in (out / "spec" / "sar").glob("*_fs_*"):
+        # runs at a row's own temperature have a suffix and are left out
+        match = re.fullmatch(r"[a-z_]+?_fs_([0-9.e+]+)", folder.name)
+        if match:
+            found[float(match[1])] = folder
+
+    rows = []
+    for rate in rates:
+        if rate not in found:
+            raise SweepError(f"{out}: no run of the sar testbench at fs = {rate:g}")
+        folder = found[rate]
+        rows.append((rate,
+                     printed(folder / "run.log", "ac_gain_db"),
+                     printed(folder / "post.log", "sampled_gain_db"),
+                     printed(folder / "post.log", "droop_signed_db")))
+    return rows
+
+
+def rate_list(text):
+    try:
+        return sorted(float(field) for field in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers") from None
+
+
+def main(argv=None):
+    parser = spectrum.Parser(prog="sar_sweep.py", description=__doc__)
+    parser.add_argument("out", type=pathlib.Path, help="--out folder of the signoff sim run")
+    parser.add_argument("table", type=pathlib.Path, help="markdown page to write")
+    parser.add_argument("--rates", type=rate_list, required=True, metavar="FS,FS",
+                        help="sample rates of the sweep, with commas between them")
+    parser.add_argument("--label", required=True, help="commit and date of the run")
+    arguments = parser.parse_args(argv)
+
+    try:
+        rows = sweep_rows(arguments.out, arguments.rates)
+    except SweepError as error:
+        print(f"{parser.prog}: error: {error}", file=sys.stderr)
+        return 1
+    lines = [f"| {rate / 1e6:g} MS/s | {static:.2f} dB | {sampled:.2f} dB | {droop:.2f} dB |"
+             for rate, static, sampled, droop in rows]
+    arguments.table.write_text(PAGE.format(rows="\n".join(lines), label=arguments.label), encoding="ascii")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
