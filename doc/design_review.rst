@@ -189,3 +189,61 @@ and arithmetic only.
      - moderate
      - The stability row runs in both modes, and the second pole is moved if the margin falls under 60 degrees.
      - stability rows of the wide and crossings configurations (not built yet)
+
+Review of the drawn macro
+-------------------------
+
+The whole drawn macro was read and a clean clone's CI was run. The extracted
+macro was also run against cases that no configuration holds: the crossings
+with mismatch, a ripple sweep, jittered converter ripple, SFDR against ripple
+amplitude, a rail step, the output offset over 20 seeds, linearity against
+amplitude, and a SAR ADC's sampling capacitor on the outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a SAR ADC leaves its 1 pF sampling capacitor near its own common mode after each conversion, so each output carries 1/(fs Cs) to the common mode beside a Gm of about 12.7 uS. With section 2 on the pins, the sampled gain of a 400 kHz tone at tt fell 0.4, 1.0, 2.0 and 3.8 dB below the static load's at 2, 4, 8 and 16 MS/s, and the cutoff at slow_cold and 85 C fell to 0.298 MHz at 8 MS/s
+     - serious
+     - The output buffer arrevo_buffer sits between section 2 and the pins, and section 1's balance MIM follows section 2's new load.
+     - rows sar_droop and sar_droop_hot of the arrevo configuration, on the whole extracted macro at 16 MS/s
+   * - tt, 20 fixed seeds: 4.7 mV rms and 10.9 mV worst differential output offset on the whole macro, against 3.3 mV rms with only the section extracted. A tail mismatch is a differential current, and nothing states the offset
+     - moderate
+     - The datasheet is to state the offset over at least 20 seeds, buffer included. Not done yet.
+     - a make target whose run the datasheet names (not built yet)
+   * - the macro is 0.345 mm2 against 0.30 mm2, and most of each section is routing channels between device rows
+     - moderate
+     - The section is to be redrawn with the bandwidth bank, towards 0.10 mm2. Not done yet; with the buffer the macro is 0.347 mm2.
+     - the macro's size in the README
+
+Plan for the output buffer
+--------------------------
+
+The plan then gained the output buffer. It was read against the
+specification, the netlists and the measured figures, by reading and
+arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - fast_hot, 1.98 V, -40 C, at ready: section 2's CMFB already uses 2.5 mV (3.6 mV at the crossings) of the specification's 10 mV, and an NMOS-input follower with its mirror diode at 0.55 V against 1.08 V on the output side adds about 4 mV of offset of the same sign on both sides. The plan had allowed the buffer 20 mV
+     - serious
+     - The buffer's own common-mode error is held to 4 mV by equal drain voltages: its input and mirror devices are stacked pairs, so the lower devices see nearly the same drain voltage on both branches. The specification's wake rows are taken at the buffered pins.
+     - rows wake_common_mode of the arrevo and crossings configurations, at the pins
+   * - 16 MS/s, conversion phase: the buffer drives only its own node and route, about 0.2 pF, so a follower with 60 degrees into 1.2 pF keeps about 28 degrees and rings
+     - moderate
+     - The buffer's stability row runs with 1 pF and with the pin's wiring alone, and each output carries a 0.25 pF MIM of its own.
+     - row buffer_phase_margin of the buffer and crossings configurations
+   * - once the balance MIM matches only the buffer's gates and wiring, about 0.1 pF on an 11 pF node, leaving it out moves the cutoff by about 0.6% and the model's agreement stays under 1%
+     - moderate
+     - The model's circuit slip is now the balance left at its old 1 pF size, in the netlist and the layout script. The model bench states the balance as designed, so it does not see the slip.
+     - fault fault_circuit_model on row model_cutoff_agreement

@@ -105,3 +105,31 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 **The model bench simulated the top level from its schematic.** Its decks inlined netlist/arrevo_filter.spice beside signoff's netlist, so the whole filter's response ran with a schematic top level. The bench now lists arrevo_filter and drops each subcircuit of a schematic file that signoff's netlist already serves, as signoff does for a plain deck, and its stated top-level loads carry the drawn wiring (102 and 86 fF) in place of the 40 fF estimates.
 
 **The model's ripple path grew optimistic on the extracted macro.** With the bias block, the top level and the kit inverters extracted, every device of the mismatch samples draws anew, and the seed with the largest transfer at 200 kHz (now seed 8 at every corner) falls off more slowly above the cutoff than the model's four ripple terms can follow. The fit error rose from 2 to 4 dB to 9 to 12 dB, and the model now reads 1.6 to 5.0 dB more rejection than that seed's transient at 200 kHz and 7.4 to 11.8 dB more at 2.8 MHz. No row holds the ripple path's accuracy yet, so the model stays as it is and the datasheet quotes the transistors' figures.
+
+## Output buffer
+
+**A plain five-transistor follower put 7 mV of common-mode error on the pins.** Its mirror's diode side sits at vdd less one VSG while its output side sits at vcm, and the input pair's drains differ by the same amount. At fast_hot the pins sat 6.8 mV above the buffer's inputs and at slow_cold 3.6 mV below, against a budget of 4 mV. Stacking each input device and each mirror device as a pair on one gate (the bias block's trick) brought it to -3.8 to +3.6 mV over the three corners and at most 2.6 mV at the three crossings tried (ss and fs at 1.62 V and 85 C, ff at 1.98 V and -40 C), buffer alone, schematic.
+
+**The stacked pairs first halved the buffer's bandwidth.** With the upper input device at 4x the lower one's W/L, the lower one's triode resistance degenerated the pair to about 190 uS. With long mirror devices (16/4 under 32/2) the mirror's own pole fell to about 14 MHz, so above it only half the signal current reached the output. The lower input devices are now wider than the upper ones (96/0.5 under 64/0.5) and the mirror devices small (8/1.5 under 16/0.75), which gives 34 to 43 MHz into 1.2 pF.
+
+**A cascoded mirror had no headroom at fs, 1.62 V and 85 C.** The mirror's lower device and its diode-side cascode split one VSG between them, and at fs and 85 C that VSG (0.48 V) only just covered both saturation voltages. Either the cascode or the lower device sat in triode whatever its gate bias. The stacked mirror needs no bias line and keeps 180 mV on its upper output device there.
+
+**With only the pin's wiring on it the follower kept 55 to 58 degrees.** The loop crosses over near 220 MHz when the ADC's capacitor is switched away, close to the mirror pole. A 0.25 pF MIM on each output moves that crossover to about 120 MHz and gives 62 to 64 degrees on the extracted buffer, for 20% of the bandwidth with 1 pF.
+
+**The tail had 38 mV at the SFDR tone's trough at fs, 1.62 V and 85 C.** The tail runs at the bias units' current density, so only the input pair's VGS can give it room. Widening the lower input devices to 96 um halved their drop and brought the tail to 48 mV.
+
+**The SAR droop sits at 0.12 to 0.16 dB, not near zero.** The waveforms at slow_cold and 85 C show why. When the track gate closes, the 1 pF capacitor at the ADC's common mode pulls the pin about 45% of the way back to it. The buffer takes back most of that in about 15 ns and then creeps, because the track gate's 2 kOhm at that corner and the buffer's 30 MHz there put two time constants of a few ns in series. At the end of the 31 ns track the capacitor is still about 2% short. More tail current would buy margin, within the buffer's 100 uA, if the droop row ever needs it.
+
+**The planted tail slip did not move the phase margin row.** A p-side tail at a quarter of its width leaves the p follower with more margin and the row takes the weaker side. The slip is caught by the SAR droop row instead, which sees the slower follower.
+
+## SAR front end
+
+**Standard-Vt transmission gates did not track at slow_cold.** At 0.9 V and 1.62 V a gate of nfet_01v8 and pfet_01v8 was about 116 kOhm even at 10/20 um. The testbench's gates use the low-Vt devices, 440 Ohm at tt and 2.3 kOhm at slow_cold.
+
+**The droop at 2 and 4 MS/s first read higher than the switched circuit gives.** Those figures came from an ac run with 1/(fs Cs) on each pin, which ignores that the pin recovers through a long track phase. The testbench samples at the end of each track phase, taken from the clock's own falling edge.
+
+## Top level with the buffer
+
+**The buffer's load pulled the cutoff up by 8%.** Section 2 had carried the ADC's 1 pF and section 1 its balance. With the buffer's 0.13 pF and a 0.1 pF balance in their place, the MIM units grew from 28.4 to 29.5 um, which gives 0.3656 to 0.6236 MHz on the extracted macro (4.5% and 4.1% inside the window). The section grew 3.3 um in height, and the top level's constants for the section's ports below its MIM array moved with it.
+
+**Section 2's vss trunks broke the met3 spacing at the buffer's edge.** The buffer's vss stubs sit 0.2 um nearer its axis than the section's trunks. Each trunk now ends at the buffer's edge, where it abuts its stub.
