@@ -1,5 +1,6 @@
 Arrevo integrator section alone, as a lossy integrator
 .include ../netlist/arrevo_bias.spice
+.include ../netlist/arrevo_buffer.spice
 .include fixture.spice
 .param vdd=1.8
 
@@ -29,9 +30,10 @@ xdut rail 0 inp inn outn outp outp outn outp outn vcm ibn1 ibp1 en pre arrevo_se
 * its real operating point.
 xload rail 0 loadn loadp outp outn loadp loadn loadp loadn vcm ibn2 ibp2 en pre arrevo_section
 
-* ADC sampling capacitance
-cadcp outp 0 1p
-cadcn outn 0 1p
+* the output buffer on the section's nodes, as on section 2 in the filter, into the ADC's capacitance
+xbuf rail 0 outp outn pinp pinn pinp pinn ibn1 arrevo_buffer
+cadcp pinp 0 1p
+cadcn pinn 0 1p
 
 .control
 ac dec 40 1k 100meg

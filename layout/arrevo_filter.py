@@ -13,7 +13,7 @@ GAP = 10.0
 RING_WIDTH, RING_SPACE = 3.0, 1.6
 RING = 2 * RING_WIDTH + RING_SPACE
 SIDE_CLEAR, TOP_CLEAR, CHANNEL_CLEAR = 1.4, 0.6, 0.6
-OPENING = (-45.0, 25.0)
+OPENING = (-45.0, 33.0)
 TAB = 10.0
 VIA4_PITCH = 4.0
 
@@ -363,7 +363,7 @@ def draw_top_straps(top, at):
 def draw_buffer(top, at, ports):
     """Section 2's output trunks and the vss trunks between them run straight up into the buffer's input stubs.
     Each output joins its sense gate over the buffer's top edge and goes on up to its pin. A met4 tab takes the
-    buffer's vdd strap up to the vdd ring right of its opening."""
+    buffer's vdd strap up to the vdd ring at the right end of its opening."""
     # The buffer's vss stubs sit 0.2 um closer to its axis than these trunks, so a trunk only abuts its stub.
     for x in RIGHT_VSS[:3]:
         vline("met3", at(1, x), RIGHT_VSS_SPAN[1], BUFFER_BOTTOM)
@@ -379,10 +379,11 @@ def draw_buffer(top, at, ports):
         devices.label(layout, top, "met3", "out" + pole, (out.x, vss_high - 0.1))
         devices.pin(layout, top, "met3", "out" + pole, db.DBox(out.x - LINE_WIDTH / 2, vss_high - RING, out.x + LINE_WIDTH / 2, vss_high))
 
+    # The tab and the ring's opening stay 10 um clear of outp. The pins are the followers' outputs, about
+    # 2.5 kOhm at 2.8 MHz, so 1 fF more coupling to vdd on one of them costs the symmetry target.
     strap = ports["outp"].y + 0.3
-    vdd_low, vdd_high = band("vdd", "top")
-    left = OPENING[1] + 2.0
-    box("met4", left, strap - 0.9, left + 10.0, vdd_high)
+    vdd_high = band("vdd", "top")[1]
+    box("met4", OPENING[1], strap - 0.9, OPENING[1] + 5.5, vdd_high)
 
 
 # inputs

@@ -16,12 +16,13 @@ SETTLE_TAU = 5e-9
 SUPPLY = 1.8
 
 
-def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS, clock_swing=SUPPLY):
+def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS, clock_swing=SUPPLY, injection=0.0):
     """Write a capacitor voltage that tracks a tone while the clock is high and then resets.
 
     The clock is high from shift + k T to shift + (k + duty) T, with linear edges centred there.
     During track the capacitor settles from the reset level to the tone, it holds its value
-    for GAP after track ends, and then sits at the reset level.
+    for GAP after track ends, and then sits at the reset level. From the start of the falling edge
+    on, the held value is off by `injection` times the tone, as a track gate's charge injection is.
     """
     period = 1 / SAMPLE_RATE
     time = 10e-6 + STEP * np.arange(int(round(periods / TONE / STEP)) + 1)
@@ -44,6 +45,8 @@ def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS
     fall = falls[index]
     value = np.where(time <= fall, offset + (tone(time) - offset) * (1 - np.exp(-since_rise / SETTLE_TAU)),
                      np.where(time <= fall + GAP, tone(fall), offset))
+    edge = (time > fall - EDGE / 2 + STEP / 2) & (time <= fall + GAP)
+    value = np.where(edge, value + injection * (tone(fall) - offset), value)
 
     write_wrdata(path, time, value, clock, names=("vsample", "clock"))
     return path
@@ -74,6 +77,15 @@ def test_known_sampled_gain(tmp_path, run_tool, gain_db):
 def test_end_of_track_follows_the_clock(tmp_path, run_tool, shift, duty):
     wave = sampled_wave(tmp_path / "sar_wave.txt", -2.0, shift=shift, duty=duty)
     ac_file(tmp_path / "sar_ac.txt", -1.0)
+    result = run_sar(run_tool, wave)
+    assert result.code == 0, result.stderr
+    assert result.figures["sampled_gain_db"] == pytest.approx(-2.0, abs=0.01)
+
+
+# A 12% injection step during the edge would read as +1 dB if the sample were taken on the edge
+def test_sample_precedes_the_gate_edge(tmp_path, run_tool):
+    wave = sampled_wave(tmp_path / "sar_wave.txt", -2.0, injection=0.12)
+    ac_file(tmp_path / "sar_ac.txt", -2.0)
     result = run_sar(run_tool, wave)
     assert result.code == 0, result.stderr
     assert result.figures["sampled_gain_db"] == pytest.approx(-2.0, abs=0.01)

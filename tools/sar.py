@@ -12,21 +12,32 @@ import spectrum
 LEAST_SWING = 0.5
 FREQUENCY_TOLERANCE = 1e-6
 
+# The sample is read at the last point of the record where the track clock still stands at its high
+# level, before the edge that opens the track gate. Once the edge has started, the gate's own charge
+# injection, which follows the signal, adds about 1.5% to the held tone and would hide that much droop.
+HIGH_LEVEL = 0.99
+
 
 def track_ends(time, clock):
-    """Instants where the track clock falls through half its swing, interpolated between samples."""
+    """For each fall of the track clock through half its swing, the last instant before it at which the
+    clock was still at HIGH_LEVEL of its swing or above."""
     low, high = clock.min(), clock.max()
     if not high - low >= LEAST_SWING:
         raise spectrum.WaveformError(
             f"track clock swings {high - low:.3g} V, less than {LEAST_SWING} V, so it has no edges")
-    level = (low + high) / 2
-
-    above = clock >= level
+    above = clock >= (low + high) / 2
     falls = np.flatnonzero(above[:-1] & ~above[1:])
     if len(falls) == 0:
         raise spectrum.WaveformError("track clock never falls through half its swing")
-    fraction = (clock[falls] - level) / (clock[falls] - clock[falls + 1])
-    return time[falls] + fraction * (time[falls + 1] - time[falls])
+
+    high_level = clock >= low + HIGH_LEVEL * (high - low)
+    ends = []
+    for index in falls:
+        while index >= 0 and not high_level[index]:
+            index -= 1
+        if index >= 0:
+            ends.append(time[index])
+    return np.array(ends)
 
 
 def fit_tone(time, value, frequency):

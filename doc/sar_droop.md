@@ -10,10 +10,10 @@ means the ADC sees a smaller tone.
 
 | Sample rate | Static gain | Sampled gain | Droop |
 |---|---|---|---|
-| 2 MS/s | -1.38 dB | -1.75 dB | 0.37 dB |
-| 4 MS/s | -1.38 dB | -2.34 dB | 0.96 dB |
-| 8 MS/s | -1.38 dB | -3.38 dB | 2.01 dB |
-| 16 MS/s | -1.38 dB | -5.15 dB | 3.77 dB |
+| 2 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
+| 4 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
+| 8 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
+| 16 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
 
-The figures come from the extracted macro at the typical corner (commit 415bf18 with the sar testbench added, run on 2026-12-23).
+The figures come from the extracted macro at the typical corner (commit 17b3de3, run on 2026-12-23).
 The row sar_droop holds the droop to at most 0.2 dB at 16 MS/s.
