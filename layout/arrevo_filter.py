@@ -121,17 +121,23 @@ def read_section(path):
     return section
 
 
-def read_bias(path):
-    """The bias block's cells, renamed where the section uses the same name, and its ports found from its labels:
-    {port: (x, width)} of the met3 stub where it reaches the block's edge."""
+def copy_block(path, name):
+    """A drawn block's cells copied in, renamed where a block read before uses the same name."""
     source = db.Layout()
     source.read(path)
     taken = {cell.name for cell in layout.each_cell()}
     for cell in source.each_cell():
-        if cell.name != "arrevo_bias" and cell.name in taken:
-            cell.name = "arrevo_bias_" + cell.name
-    bias = layout.create_cell("arrevo_bias")
-    bias.copy_tree(source.cell("arrevo_bias"))
+        if cell.name != name and cell.name in taken:
+            cell.name = f"{name}_{cell.name}"
+    block = layout.create_cell(name)
+    block.copy_tree(source.cell(name))
+    return block
+
+
+def read_bias(path):
+    """The bias block and its ports found from its labels: {port: (x, width)} of the met3 stub where it reaches
+    the block's edge."""
+    bias = copy_block(path, "arrevo_bias")
 
     outline = bias.dbbox()
     metal = db.Region(bias.begin_shapes_rec(devices.layer(layout, "met3"))).merged()
@@ -148,6 +154,15 @@ def read_bias(path):
     assert set(ports) == {"ibp1", "ibn1", "en", "ibn2", "ibp2", "vss", "iref", "vdd"}, f"bias ports {sorted(ports)}"
     return bias, outline, ports
 
+
+def read_buffer(path):
+    """The buffer and its met3 ports: {port: point}."""
+    buffer = copy_block(path, "arrevo_buffer")
+    ports = {shape.dtext.string: db.DPoint(shape.dtext.x, shape.dtext.y)
+             for shape in buffer.shapes(devices.layer(layout, "met3.label")).each(db.Shapes.STexts)}
+    assert set(ports) == {"inp", "inn", "ibn", "outp", "outn", "senp", "senn"}, f"buffer ports {sorted(ports)}"
+    assert abs(ports["inp"].x - (OUTPUTS["n"] - OUTPUTS["p"]) / 2) < 0.001, "the buffer's inputs do not meet section 2's trunks"
+    return buffer, ports
 
 def build(section_path, bias_path, buffer_path, out_path):
     section = read_section(section_path)
@@ -205,22 +220,6 @@ def build(section_path, bias_path, buffer_path, out_path):
     top.transform(db.DTrans(db.DVector(-left, -floor)))
     layout.write(out_path)
 
-
-def read_buffer(path):
-    """The buffer's cells, renamed where another block uses the same name, and its met3 ports: {port: point}."""
-    source = db.Layout()
-    source.read(path)
-    taken = {cell.name for cell in layout.each_cell()}
-    for cell in source.each_cell():
-        if cell.name != "arrevo_buffer" and cell.name in taken:
-            cell.name = "arrevo_buffer_" + cell.name
-    buffer = layout.create_cell("arrevo_buffer")
-    buffer.copy_tree(source.cell("arrevo_buffer"))
-    ports = {shape.dtext.string: db.DPoint(shape.dtext.x, shape.dtext.y)
-             for shape in buffer.shapes(devices.layer(layout, "met3.label")).each(db.Shapes.STexts)}
-    assert set(ports) == {"inp", "inn", "ibn", "outp", "outn", "senp", "senn"}, f"buffer ports {sorted(ports)}"
-    assert abs(ports["inp"].x - (OUTPUTS["n"] - OUTPUTS["p"]) / 2) < 0.001, "the buffer's inputs do not meet section 2's trunks"
-    return buffer, ports
 
 
 # rings
