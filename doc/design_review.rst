@@ -207,7 +207,7 @@ amplitude, and a SAR ADC's sampling capacitor on the outputs.
      - Severity
      - Fix
      - Covered by
-   * - a SAR ADC leaves its 1 pF sampling capacitor near its own common mode after each conversion, so each output carries 1/(fs Cs) to the common mode beside a Gm of about 12.7 uS. With section 2 on the pins, the sampled gain of a 400 kHz tone at tt fell 0.4, 1.0, 2.0 and 3.8 dB below the static load's at 2, 4, 8 and 16 MS/s, and the cutoff at slow_cold and 85 C fell to 0.298 MHz at 8 MS/s
+   * - a SAR ADC leaves its 1 pF sampling capacitor near its own common mode after each conversion, so each output carries 1/(fs Cs) to the common mode beside a Gm of about 12.7 uS. With section 2 on the pins, the sampled gain of a 400 kHz tone at tt fell 0.5, 1.1, 2.1 and 3.9 dB below the static load's at 2, 4, 8 and 16 MS/s, and the cutoff at slow_cold and 85 C fell to 0.298 MHz at 8 MS/s
      - serious
      - The output buffer arrevo_buffer sits between section 2 and the pins, and section 1's balance MIM follows section 2's new load.
      - rows sar_droop and sar_droop_hot of the arrevo configuration, on the whole extracted macro at 16 MS/s

@@ -118,7 +118,11 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **The tail had 38 mV at the SFDR tone's trough at fs, 1.62 V and 85 C.** The tail runs at the bias units' current density, so only the input pair's VGS can give it room. Widening the lower input devices to 96 um halved their drop and brought the tail to 48 mV.
 
-**The SAR droop sits at 0.12 to 0.16 dB, not near zero.** The waveforms at slow_cold and 85 C show why. When the track gate closes, the 1 pF capacitor at the ADC's common mode pulls the pin about 45% of the way back to it. The buffer takes back most of that in about 15 ns and then creeps, because the track gate's 2 kOhm at that corner and the buffer's 30 MHz there put two time constants of a few ns in series. At the end of the 31 ns track the capacitor is still about 2% short. More tail current would buy margin, within the buffer's 100 uA, if the droop row ever needs it.
+**The first droop figures were 0.15 dB too small, and alike at every sample rate.** The script read each sample where the track clock fell through half its swing, and on the testbench's 0.25 ns grid that point already held the track gate's charge injection. The injection follows the signal and added about 1.5% to the held tone. The sample is now read at the last point where the clock still stands at its high level, and a test with an injection step on the edge holds it there. At tt the droop fell from a signed -0.15 dB to -0.015 dB, and the macro without the buffer now reads 0.51, 1.10, 2.15 and 3.91 dB at 2, 4, 8 and 16 MS/s from the same waveforms, where the earlier reading had given 0.37 to 3.77 dB.
+
+**The droop is 0.11 dB at slow_cold, not near zero.** The waveforms at slow_cold and 85 C show why. When the track gate closes, the 1 pF capacitor at the ADC's common mode pulls the pin about 45% of the way back to it. The buffer takes back most of that in about 15 ns and then creeps, because the track gate's 2 kOhm at that corner and the buffer's 30 MHz there put two time constants of a few ns in series. At the end of the 31 ns track the capacitor is still about 1% short. More tail current would buy margin, within the buffer's 100 uA, if the droop row ever needs it.
+
+**The pins drift to about 1.45 V in power-down.** The wake waveform at slow_cold and 85 C shows the buffer's outputs high while en is low, because with its tails off nothing holds them against the PMOS devices' leakage. They come back to vcm about 1 us after en, once section 2's bias line is up, and before precharge is released, so every wake figure holds. A defined level in sleep (a clamp to vcm through the precharge signal, for example) is not built yet.
 
 **The planted tail slip did not move the phase margin row.** A p-side tail at a quarter of its width leaves the p follower with more margin and the row takes the weaker side. The slip is caught by the SAR droop row instead, which sees the slower follower.
 
@@ -126,10 +130,12 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **Standard-Vt transmission gates did not track at slow_cold.** At 0.9 V and 1.62 V a gate of nfet_01v8 and pfet_01v8 was about 116 kOhm even at 10/20 um. The testbench's gates use the low-Vt devices, 440 Ohm at tt and 2.3 kOhm at slow_cold.
 
-**The droop at 2 and 4 MS/s first read higher than the switched circuit gives.** Those figures came from an ac run with 1/(fs Cs) on each pin, which ignores that the pin recovers through a long track phase. The testbench samples at the end of each track phase, taken from the clock's own falling edge.
-
 ## Top level with the buffer
 
 **The buffer's load pulled the cutoff up by 8%.** Section 2 had carried the ADC's 1 pF and section 1 its balance. With the buffer's 0.13 pF and a 0.1 pF balance in their place, the MIM units grew from 28.4 to 29.5 um, which gives 0.3656 to 0.6236 MHz on the extracted macro (4.5% and 4.1% inside the window). The section grew 3.3 um in height, and the top level's constants for the section's ports below its MIM array moved with it.
+
+**The buffer cost 20 dB of the macro's own symmetry at 2.8 MHz.** The whole extracted macro without mismatch read 91.0 dB at tt and 2.8 MHz, against 109.6 dB before, while 200 kHz stayed at 107 dB. The pins are the followers' outputs, about 2.5 kOhm at 2.8 MHz, and outp ran 1.4 um from the end of the vdd ring and 3.7 um from the buffer's vdd tab, where outn had no vdd near it. About 1 fF of difference is enough for 87 dB there. The ring's opening and the tab now end 10 um from outp, and the macro reads 110.6 dB at tt and 2.8 MHz.
+
+**The section's own row fell to 1.5% inside its slow end.** Its testbench still loaded the section with the ADC's 1 pF, which the section no longer drives, on top of the larger MIM units (0.2792 MHz at slow_cold and 85 C against 0.2751). The testbench now drives the buffer, as section 2 does in the filter, which gives 0.2988 to 0.5084 MHz.
 
 **Section 2's vss trunks broke the met3 spacing at the buffer's edge.** The buffer's vss stubs sit 0.2 um nearer its axis than the section's trunks. Each trunk now ends at the buffer's edge, where it abuts its stub.

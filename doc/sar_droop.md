@@ -10,10 +10,10 @@ means the ADC sees a smaller tone.
 
 | Sample rate | Static gain | Sampled gain | Droop |
 |---|---|---|---|
-| 2 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
-| 4 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
-| 8 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
-| 16 MS/s | -1.35 dB | -1.20 dB | -0.15 dB |
+| 2 MS/s | -1.35 dB | -1.33 dB | -0.02 dB |
+| 4 MS/s | -1.35 dB | -1.33 dB | -0.02 dB |
+| 8 MS/s | -1.35 dB | -1.33 dB | -0.02 dB |
+| 16 MS/s | -1.35 dB | -1.33 dB | -0.01 dB |
 
-The figures come from the extracted macro at the typical corner (commit 17b3de3, run on 2026-12-23).
+The figures come from the extracted macro at the typical corner (commit f57c9b4-dirty, run on 2026-12-23).
 The row sar_droop holds the droop to at most 0.2 dB at 16 MS/s.
