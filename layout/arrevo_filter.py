@@ -30,7 +30,6 @@ BALANCE_LINES = {"n": -33.0, "p": -35.0}
 
 # output buffer over section 2's output trunks, clear of the section's metal below it
 BUFFER_BOTTOM = -47.0
-GAP_LINE = -0.3
 
 # section ports in its own coordinates, checked against its GDS
 TRUNKS = {"ibp": (-163.165, -369.44), "pre": (-158.965, -377.445), "en": (-157.565, -379.245),
@@ -164,6 +163,7 @@ def read_buffer(path):
     assert abs(ports["inp"].x - (OUTPUTS["n"] - OUTPUTS["p"]) / 2) < 0.001, "the buffer's inputs do not meet section 2's trunks"
     return buffer, ports
 
+
 def build(section_path, bias_path, buffer_path, out_path):
     section = read_section(section_path)
     bias, bias_box, bias_ports = read_bias(bias_path)
@@ -221,7 +221,6 @@ def build(section_path, bias_path, buffer_path, out_path):
     layout.write(out_path)
 
 
-
 # rings
 
 def draw_rings(top, outline):
@@ -269,7 +268,7 @@ def draw_rings(top, outline):
 
 def draw_channel(top, at, tracks, ports, bias_top, buffer_ibn):
     """The sections' left-channel trunks carried down to the channel under them, one met4 track a net. Each
-    current line runs only to its own section."""
+    current line runs only to its own section, and section 2's NMOS line on to the buffer."""
     reach = rings["vdd"].left + RING_WIDTH + 2.5
     track_y = {net: y for net, y in tracks if net != "vss"}
     for net, y in tracks:
@@ -354,7 +353,6 @@ def draw_top_straps(top, at):
         for x in LEFT_VSS:
             vline("met3", at(side, x), LEFT_VSS_SPAN[1], vss_high)
             via(top, "met3", "met4", at(side, x) - 0.3, vss_low, at(side, x) + 0.3, vss_high)
-
 
 
 # output buffer
