@@ -72,7 +72,7 @@ The configuration plants four faults, each a patch applied to a copy: the bias b
 
 `signoff run signoff/crossings.toml` runs the shortest benches at the crossings of the specification's ranges, with every block schematic so that the headroom testbench can read device margins. At commit 4152266 its least drain-source margin over the saturated devices of both sections and the buffer, at rest and at both peaks of the SFDR tone, was 48.2 mV (a tail of section 1 at fs, 1.62 V, 85 C, against 40 mV), the common mode at ready at the pins was 5.18 mV at worst (ff, 1.98 V, -40 C), the buffer kept 62.7 degrees, and its wake, CMFB and SFDR rows held with the margins given in the datasheet. It also runs the power-down bench at 85 C for ff, fs, sf, ss and tt at 1.62 and 1.98 V. The worst process is fs, at 63.4 nA (1.98 V).
 
-The whole CI run of that commit, on a clean clone with 8 cores, took 27.9 minutes and 146 core-minutes.
+CI on a clean clone with 8 cores took 27.9 minutes and 146 core-minutes of user time at that commit, with other simulations sharing the machine, and 20.4 minutes and 122 core-minutes at commit 0707d5d on an otherwise idle machine, with the same figures in every configuration.
 
 ## Layout
 
