@@ -2,11 +2,15 @@
 """Table of SAR sampling droop against sample rate from a `signoff sim sar --at fs=...` run."""
 
 import argparse
+import os
 import pathlib
 import re
 import sys
 
 import spectrum
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import model_fit  # noqa: E402
 
 
 class SweepError(Exception):
@@ -35,16 +39,11 @@ The row sar_droop holds the droop to at most 0.2 dB at 16 MS/s.
 
 def printed(path, name):
     try:
-        text = path.read_text(encoding="ascii")
+        return model_fit.printed_value(path.read_text(encoding="ascii"), name)
     except (OSError, UnicodeDecodeError) as error:
         raise SweepError(f"{path}: cannot read ({error})") from None
-    matches = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
-    if len(matches) != 1:
-        raise SweepError(f"{path}: {name} printed {len(matches)} times, expected once")
-    try:
-        return float(matches[0])
-    except ValueError:
-        raise SweepError(f"{path}: {name} = {matches[0]} is not a number") from None
+    except model_fit.MeasurementError as error:
+        raise SweepError(f"{path}: {error}") from None
 
 
 def sweep_rows(out, rates):
