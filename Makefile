@@ -67,6 +67,7 @@ datasheet-plots: all
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) ac --corner $$corner --out $(PLOT_RUNS)/ac_$$corner || exit 1; \
+	  signoff sim $(CONFIG) ac --corner $$corner --at bw=1 --out $(PLOT_RUNS)/ac_$${corner}_bw1 || exit 1; \
 	done
 	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
 	signoff sim $(CONFIG) sfdr --corner slow_cold --out $(PLOT_RUNS)/sfdr_slow_cold

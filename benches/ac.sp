@@ -1,7 +1,7 @@
 Arrevo small-signal response
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0
 
 * supply, reference, common mode
 vrail rail 0 {vdd}
@@ -15,13 +15,17 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 * input through 5 kOhm per side
 vip sp 0 dc 0.9 ac 0.5
 vin sn 0 dc 0.9 ac 0.5 180
 rip sp inp 5k
 rin sn inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 * ADC sampling capacitance
 cadcp outp 0 1p

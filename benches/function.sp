@@ -1,7 +1,7 @@
 Arrevo whole-filter function from power-down through the sequencer
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0
 
 vrail rail 0 {vdd}
 vref refrail 0 {vdd}
@@ -16,6 +16,10 @@ vrst rstsrc 0 {vdd}
 rrst rstsrc rst_n 1k
 xseq rail clk wake rst_n en pre ready bench_sequencer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 * 50 kHz and 2 MHz, 100 mVpp differential each
 vip sp 0 dc 0.9 sin(0.9 0.025 50k)
 vip2 sp2 sp sin(0 0.025 2meg)
@@ -24,7 +28,7 @@ vin2 sn2 sn sin(0 -0.025 2meg)
 rip sp2 inp 5k
 rin sn2 inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 cadcp outp 0 1p
 cadcn outn 0 1p

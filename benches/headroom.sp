@@ -1,7 +1,7 @@
 Arrevo drain-source margin of the saturated devices
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0
 
 vrail rail 0 {vdd}
 vref refrail 0 {vdd}
@@ -13,12 +13,16 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 vip sp 0 0.9
 vin sn 0 0.9
 rip sp inp 5k
 rin sn inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 cadcp outp 0 1p
 cadcn outn 0 1p

@@ -1,7 +1,7 @@
 Arrevo power-down current with the sequencer asleep
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0
 
 vrail rail 0 {vdd}
 vpin rail vddpin 0
@@ -18,12 +18,16 @@ vrst rstsrc 0 {vdd}
 rrst rstsrc rst_n 1k
 xseq rail clk wake rst_n en pre ready bench_sequencer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 vip sp 0 0.9
 vin sn 0 0.9
 rip sp inp 5k
 rin sn inn 5k
 
-xdut vddpin 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut vddpin 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 cadcp outp 0 1p
 cadcn outn 0 1p

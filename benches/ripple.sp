@@ -1,7 +1,9 @@
 Arrevo supply ripple to differential output
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8 ripple_hz=200k
+.param vdd=1.8 ripple_hz=200k bw=0 settle=10u
+.csparam tstart={settle}
+.csparam tstop={settle + 10e-6}
 
 * 20 mVpp sawtooth on the rail, converter output resistance 0.5 Ohm
 vrail railsrc 0 pulse({vdd-0.01} {vdd+0.01} 0 {0.98/ripple_hz} {0.02/ripple_hz-1p} 1p {1/ripple_hz})
@@ -15,24 +17,28 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 * inputs quiet at common mode
 vip sp 0 0.9
 vin sn 0 0.9
 rip sp inp 5k
 rin sn inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 cadcp outp 0 1p
 cadcn outn 0 1p
 
-* 10 us window: 2 periods at 200 kHz, 28 at 2.8 MHz
+* 10 us window after the settling time: 2 periods at 200 kHz, 28 at 2.8 MHz
 .control
 save v(outp) v(outn) v(rail)
-tran 2n 20u 0 5n
-meas tran rail_pp pp v(rail) from=10u to=20u
+tran 2n $&tstop 0 5n
+meas tran rail_pp pp v(rail) from=$&tstart to=$&tstop
 let differential = v(outp) - v(outn)
-meas tran out_pp pp differential from=10u to=20u
+meas tran out_pp pp differential from=$&tstart to=$&tstop
 let rejection_db = 20*log10(rail_pp/out_pp)
 let out_ripple_uv = out_pp*1e6
 print rejection_db out_ripple_uv

@@ -1,8 +1,11 @@
 Arrevo output droop under a SAR ADC's switched sampling capacitors
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8 fs=16e6
+.param vdd=1.8 fs=16e6 bw=0 tone_hz=400k settle=7.5u
 .param period={1/fs} gap=1n edge=0.2n
+.csparam tone={tone_hz}
+.csparam tstop={settle + 2/tone_hz}
+.csparam tstart={settle}
 
 * supply, reference, common mode
 vrail rail 0 {vdd}
@@ -16,13 +19,17 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
-* 400 kHz, 200 mVpp differential, through 5 kOhm per side
-vip sp 0 dc 0.9 ac 0.5 sin(0.9 0.05 400k)
-vin sn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.05 400k)
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
+* tone, 200 mVpp differential, through 5 kOhm per side
+vip sp 0 dc 0.9 ac 0.5 sin(0.9 0.05 {tone_hz})
+vin sn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.05 {tone_hz})
 rip sp inp 5k
 rin sn inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 * Transmission gate of low-Vt devices. Standard-Vt ones at a 0.9 V signal are
 * near 100 kOhm at ss, 1.62 V and -40 C, and would no longer track.
@@ -58,10 +65,10 @@ vadc adccm 0 0.9
 xsarp rail outp capp track track_b reset reset_b adccm bench_sampler
 xsarn rail outn capn track track_b reset reset_b adccm bench_sampler
 
-* static gain at 400 kHz, then two tone periods after 7.5 us of settling
+* static gain at the tone, then two tone periods after the settling time
 .control
 save v(capp) v(capn) v(track)
-ac lin 1 400k 400k
+ac lin 1 $&tone $&tone
 let ac_gain_db = db(v(capp) - v(capn))
 print ac_gain_db
 set wr_singlescale
@@ -70,7 +77,7 @@ wrdata sar_ac.txt ac_gain_db
 
 * The 0.25 ns grid divides the clock period at every rate of the sweep, so each
 * end of track falls at the same place between grid points.
-tran 0.25n 12.5u 7.5u 4n
+tran 0.25n $&tstop $&tstart 4n
 let vsample = v(capp) - v(capn)
 let clock = v(track)
 linearize vsample clock

@@ -2,7 +2,7 @@ Arrevo integrator section alone, as a lossy integrator
 .include ../netlist/arrevo_bias.spice
 .include ../netlist/arrevo_buffer.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0
 
 vrail rail 0 {vdd}
 vref refrail 0 {vdd}
@@ -14,6 +14,10 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
+* bank select, high for the full capacitance (bw = 0)
+vfull fullset 0 {(1-bw)*vdd}
+xfull rail fullset full bench_buffer
+
 xbias rail 0 iref en ibn1 ibp1 ibn2 ibp2 arrevo_bias
 
 * input through 5 kOhm per side
@@ -23,12 +27,12 @@ rip sp inp 5k
 rin sn inn 5k
 
 * B on its own outputs, inverted, so f3db = Gm/(2 pi C)
-xdut rail 0 inp inn outn outp outp outn outp outn vcm ibn1 ibp1 en pre arrevo_section
+xdut rail 0 inp inn outn outp outp outn outp outn vcm ibn1 ibp1 en pre full arrevo_section
 
 * The next transconductor's input, as section 1's B input loads section 2 in
 * the filter. A second section, itself a lossy integrator, gives that input
 * its real operating point.
-xload rail 0 loadn loadp outp outn loadp loadn loadp loadn vcm ibn2 ibp2 en pre arrevo_section
+xload rail 0 loadn loadp outp outn loadp loadn loadp loadn vcm ibn2 ibp2 en pre full arrevo_section
 
 * the output buffer on the section's nodes, as on section 2 in the filter, into the ADC's capacitance
 xbuf rail 0 outp outn pinp pinn pinp pinn ibn1 arrevo_buffer

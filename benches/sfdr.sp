@@ -1,7 +1,9 @@
 Arrevo linearity with supply ripple present
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8 ripple_hz=200k
+.param vdd=1.8 ripple_hz=200k bw=0 tone_hz=50k settle=10u
+.csparam tstop={settle + 2/tone_hz}
+.csparam tstart={settle}
 
 vrail railsrc 0 pulse({vdd-0.01} {vdd+0.01} 0 {0.98/ripple_hz} {0.02/ripple_hz-1p} 1p {1/ripple_hz})
 rrail railsrc rail 0.5
@@ -14,21 +16,26 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
-* 50 kHz, 200 mVpp differential
-vip sp 0 sin(0.9 0.05 50k)
-vin sn 0 sin(0.9 -0.05 50k)
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
+* tone, 200 mVpp differential
+vip sp 0 sin(0.9 0.05 {tone_hz})
+vin sn 0 sin(0.9 -0.05 {tone_hz})
 rip sp inp 5k
 rin sn inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 cadcp outp 0 1p
 cadcn outn 0 1p
 
-* two tone periods after 10 us of settling; the ripple is coherent in it too
+* Two tone periods after the settling time. The tone is 50 or 100 kHz, so both ripple
+* frequencies are coherent in the window too.
 .control
 save v(outp) v(outn)
-tran 10n 50u 10u 10n
+tran 10n $&tstop $&tstart 10n
 let vdiff = v(outp) - v(outn)
 linearize vdiff
 set wr_singlescale

@@ -1,7 +1,7 @@
 Arrevo common-mode feedback loop gain
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0
 
 vrail rail 0 {vdd}
 vref refrail 0 {vdd}
@@ -13,6 +13,10 @@ vhi hi 0 {vdd}
 xen rail hi en bench_buffer
 xpre rail 0 pre bench_buffer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 vip sp 0 0.9
 vin sn 0 0.9
 rip sp inp 5k
@@ -20,7 +24,7 @@ rin sn inn 5k
 
 * Loop opened between each output and its sense input. The output node is far
 * lower in impedance than the amplifier's gates, so voltage injection is valid.
-xdut rail 0 inp inn outp outn vcm iref en pre midp midn lowp lown sen1p sen1n sen2p sen2n arrevo_filter_core
+xdut rail 0 inp inn outp outn vcm iref en pre bw midp midn lowp lown sen1p sen1n sen2p sen2n arrevo_filter_core
 vj1p midp sen1p dc 0 ac 1
 vj1n midn sen1n dc 0 ac 1
 vj2p lowp sen2p dc 0 ac 0

@@ -1,7 +1,10 @@
 Arrevo wake-up from power-down through the sequencer
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8
+.param vdd=1.8 bw=0 stop=30u
+.csparam tstop={stop}
+.csparam tfinal={stop - 4e-6}
+.csparam tlast={stop - 1e-6}
 
 vrail rail 0 {vdd}
 vref refrail 0 {vdd}
@@ -17,6 +20,10 @@ vrst rstsrc 0 {vdd}
 rrst rstsrc rst_n 1k
 xseq rail clk wake rst_n en pre ready bench_sequencer
 
+* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
+vbw bwset 0 {bw*vdd}
+xbw rail bwset bw bench_buffer
+
 * Static 100 mV differential input from before wake to the end, so the
 * output must really settle from the precharged 0 V to 100 mV.
 vip sp 0 0.95
@@ -24,7 +31,7 @@ vin sn 0 0.85
 rip sp inp 5k
 rin sn inn 5k
 
-xdut rail 0 inp inn outp outn vcm iref en pre arrevo_filter
+xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 
 cadcp outp 0 1p
 cadcn outn 0 1p
@@ -35,7 +42,7 @@ cadcn outn 0 1p
 save v(wake) v(en) v(ready) v(pre) v(outp) v(outn) v(xdut.midp) v(xdut.midn) v(vcmsrc) v(rail)
 save v(xdut.xcore.ibn1) v(xdut.xcore.ibn2) v(xdut.xcore.ibp1) v(xdut.xcore.ibp2)
 save v(xdut.xcore.xs1.pcas) v(xdut.xcore.xs2.pcas) v(xdut.xcore.xs1.cmfb) v(xdut.xcore.xs2.cmfb)
-tran 5n 30u 0 20n
+tran 5n $&tstop 0 20n
 let threshold = v(rail)[0]/2
 meas tran t_wake when v(wake)=threshold rise=1
 meas tran t_release when v(pre)=threshold fall=1
@@ -48,7 +55,7 @@ let common = (v(outp) + v(outn))/2 - v(vcmsrc)
 let differential = v(outp) - v(outn)
 meas tran cm_at_ready find common at=t_ready
 meas tran diff_at_ready find differential at=t_ready
-meas tran diff_final avg differential from=26u to=30u
+meas tran diff_final avg differential from=$&tfinal to=$&tstop
 let cm_error_mv = abs(cm_at_ready)*1e3
 let diff_error_mv = abs(diff_at_ready - diff_final)*1e3
 let diff_final_mv = diff_final*1e3
@@ -72,7 +79,7 @@ let line8 = v(rail) - v(xdut.xcore.xs2.cmfb)
 let bias_settled_pct = 0
 foreach line line1 line2 line3 line4 line5 line6 line7 line8
   meas tran at_release find $line at=t_release
-  meas tran settled avg $line from=29u to=30u
+  meas tran settled avg $line from=$&tlast to=$&tstop
   let error = abs(at_release - settled)/settled*100
   if error > bias_settled_pct
     let bias_settled_pct = error

@@ -159,8 +159,8 @@ and arithmetic only.
      - Covered by
    * - the doubled window allows a node-capacitance ratio of 1.935 to 2.114 between the modes (0.70/0.3617 and 1.30/0.6150), but the six 1.63 pF units of a node give 1.79 with three switched (0.65 MHz at slow_cold, 85 C) and 2.38 with four (1.46 MHz at fast_hot, -40 C), and the floating plates stay on the node
      - serious
-     - Each node gets a bank of units near 0.5 pF, common-centroid between p and n, with C_switched = C_node / 2 + C_plate sized on the extracted filter.
-     - the cutoff row of the wide configuration at -40, 27 and 85 C at every corner and at the crossings (not built yet)
+     - Each node is a bank of 10 fixed units (15.19 um) and 12 switched units (15.39 um), each part common-centroid between p and n, with the switched part sized on the extracted macro as C_node / 2 + C_plate. Each floating plate carries 191 fF of its own. A reset switch on each plate holds it at vss under precharge.
+     - rows wide_cutoff (at -40, 27 and 85 C at every corner) and wide_cutoff_crossings (at the five crossings) of the wide configuration, on the extracted macro
    * - wake high, ready at 7.75 us, clock gated off, then wide rises: bw stays 0 and ready stays 1, so a 2 Mb/s packet meets the 1 Mb/s filter with ready asserted
      - serious
      - Ready drops at once, without a clock, whenever wide differs from the applied bw. The clock must run from any change of wide until ready.
@@ -183,12 +183,12 @@ and arithmetic only.
      - row cutoff on the extracted macro
    * - bw = 1: each switched plate (about 2,860 um2 a node) passes nearly all of its coupling into its node, and with about 44 kOhm of gain at 200 kHz, 0.6 fF of p/n difference in coupling to a line that follows vdd costs the 90 dB symmetry target
      - moderate
-     - The switched units sit over field and are routed and shielded like the integrating nodes. Only fixed units may go over devices.
-     - the macro configuration's ripple row in both modes (bw = 1 not built yet)
+     - The switched units sit over field. Their plate buses run the same span under the bank with vss on both sides, and cswp and cswn match to 0.03 fF in every coupling. No unit goes over devices.
+     - the macro configuration's ripple row at bw = 0 and 1
    * - bw = 1: the CMFB loop crosses over at about 1.4 MHz instead of 0.76 MHz, with its second pole near 3 MHz on the cmfb line, so the margin falls from 72.7 to about 57 to 61 degrees
      - moderate
-     - The stability row runs in both modes, and the second pole is moved if the margin falls under 60 degrees.
-     - stability rows of the wide and crossings configurations (not built yet)
+     - The stability row runs in both modes. At bw = 1 the margin is 56.8 degrees at fast_hot, under the 60 degree target, and the second pole has not been moved yet (signoff/pending).
+     - rows wide_cmfb_phase_margin and wide_cmfb_phase_margin_target of the wide configuration, and cmfb_phase_margin_wide of the crossings configuration
 
 Review of the drawn macro
 -------------------------
@@ -217,7 +217,7 @@ amplitude, and a SAR ADC's sampling capacitor on the outputs.
      - a make target whose run the datasheet names (not built yet)
    * - the macro is 0.345 mm2 against 0.30 mm2, and most of each section is routing channels between device rows
      - moderate
-     - The section is to be redrawn with the bandwidth bank, towards 0.10 mm2. Not done yet; with the buffer the macro is 0.347 mm2.
+     - The section was redrawn with the bandwidth bank in a shorter middle tier, 314.3 x 387.5 um (0.122 mm2), and the macro is 656.7 x 506.4 um (0.333 mm2). The 0.10 mm2 section needs a new floorplan of its lower rows, which is not done (signoff/pending).
      - the macro's size in the README
 
 Plan for the output buffer

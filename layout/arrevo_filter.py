@@ -32,19 +32,23 @@ BALANCE_LINES = {"n": -33.0, "p": -35.0}
 BUFFER_BOTTOM = -47.0
 
 # section ports in its own coordinates, checked against its GDS
-TRUNKS = {"ibp": (-163.165, -369.44), "pre": (-158.965, -377.445), "en": (-157.565, -379.245),
-          "vcm": (-156.165, -381.045), "ibn": (-153.365, -402.635)}
+TRUNKS = {"ibp": (-163.165, -346.405), "pre": (-158.965, -354.41), "full": (-157.565, -356.21),
+          "en": (-156.165, -356.21), "vcm": (-154.765, -358.01), "ibn": (-151.965, -379.6)}
 VDD_TRUNK, VDD_TOP = -160.365, -2.78
-LEFT_VSS, LEFT_VSS_SPAN = [-149.165, -146.365, -143.565, -140.765, -137.965], (-409.575, -0.98)
-RIGHT_VSS, RIGHT_VSS_SPAN = [137.965, 140.765, 143.565, 146.365, 149.165], (-409.575, -47.97)
-OUTPUTS, OUTPUT_SPAN = {"p": 139.365, "n": 142.165}, (-269.71, -55.95)
-GATE_BUSES = {"a": (-94.485, -71.105), "b": (71.105, 94.485), "sense": (-15.4, 15.4)}
-INPUT_Y = {"p": -102.965, "n": -102.065}
-SENSE_Y = {"p": -279.315, "n": -277.515}
+LEFT_VSS, LEFT_VSS_SPAN = [-147.765, -144.965, -142.165, -139.365, -136.565], (-386.54, -0.98)
+RIGHT_VSS, RIGHT_VSS_SPAN = [137.965, 140.765, 143.565, 146.365, 149.165], (-386.54, -47.97)
+OUTPUTS, OUTPUT_SPAN = {"p": 139.365, "n": 142.165}, (-246.675, -55.95)
+GATE_BUSES = {"a": (-133.075, -109.695), "b": (109.695, 133.075), "sense": (-15.4, 15.4)}
+INPUT_Y = {"p": -88.685, "n": -87.785}
+SENSE_Y = {"p": -256.28, "n": -254.48}
 BUS_HALF = 0.2
 
+# bw driver: minimum inverters, and their clearances
+DRIVER_N_W, DRIVER_N_L, DRIVER_P_W, DRIVER_P_L = 0.5, 0.15, 1.0, 0.5
+DRIVER_SPACE, DRIVER_RING_GAP, DRIVER_CLEAR = 1.0, 2.0, 1.5
+
 # channel under the sections from the top down, and the bottom pins from the bias block outward
-CHANNEL = ["vss", "ibp", "ibn", "vss", "vcm", "vss", "pre", "en", "vss"]
+CHANNEL = ["vss", "ibp", "ibn", "vss", "vcm", "vss", "pre", "en", "full", "vss"]
 BOTTOM_PINS = ["vss", "vcm", "vss", "pre", "en", "vss"]
 
 # p/n bundles from the top down, the nets named by pole
@@ -203,6 +207,7 @@ def build(section_path, bias_path, buffer_path, out_path):
 
     draw_channel(top, at, tracks, ports, bias_top, buffer_ports["ibn"])
     draw_bottom_pins(top, tracks, bias_box.left)
+    draw_bw_driver(top, at, tracks, bias_box.left)
     draw_bias_supply(top, ports, bias_box.bottom)
     draw_top_straps(top, at)
     draw_buffer(top, at, buffer_ports)
@@ -272,7 +277,7 @@ def draw_channel(top, at, tracks, ports, bias_top, buffer_ibn):
     reach = rings["vdd"].left + RING_WIDTH + 2.5
     track_y = {net: y for net, y in tracks if net != "vss"}
     for net, y in tracks:
-        if net not in ("ibp", "ibn"):
+        if net not in ("ibp", "ibn", "full"):
             hline("met4", y, reach, -reach)
     for net in ("ibp", "ibn"):
         for side, number in ((-1, 1), (1, 2)):
@@ -323,6 +328,79 @@ def draw_bottom_pins(top, tracks, bias_left):
             devices.label(layout, top, "met3", net, (x, floor + 0.1))
             devices.pin(layout, top, "met3", net, db.DBox(x - LINE_WIDTH / 2, floor, x + LINE_WIDTH / 2, floor + RING))
         x -= LINE_PITCH
+
+
+def draw_bw_driver(top, at, tracks, bias_left):
+    """The bw pin and one inverter for each section, left of the bottom pins. The two inverters are mirror images,
+    nfets in one p ring and pfets in an n ring above it. Each output rises on met3 to the full track, where
+    section 1's line runs left and section 2's right."""
+    floor = rings["vss"].bottom
+    pin_x = bias_left - 1.0 - LINE_WIDTH / 2 - len(BOTTOM_PINS) * LINE_PITCH
+    track = next(y for net, y in tracks if net == "full")
+    n_cell, n_pins = devices.mos(layout, "nfet_01v8", DRIVER_N_W, DRIVER_N_L, 1, gate="top")
+    p_cell, p_pins = devices.mos(layout, "pfet_01v8", DRIVER_P_W, DRIVER_P_L, 1, gate="bottom")
+
+    # devices, the left inverter mirrored so that both drains face the middle
+    right = pin_x - DRIVER_CLEAR
+    width = max(n_pins["bbox"].width(), p_pins["bbox"].width())
+    middles = [right - 1.5 * width - DRIVER_SPACE - devices.RING_GAP - devices.TAP_WIDTH,
+               right - 0.5 * width - devices.RING_GAP - devices.TAP_WIDTH]
+    n_bottom = band("vdd", "bottom")[1] + DRIVER_CLEAR + devices.RING_GAP + devices.TAP_WIDTH
+    p_bottom = n_bottom + n_pins["bbox"].height() + 2 * (devices.RING_GAP + devices.TAP_WIDTH) + DRIVER_RING_GAP
+    placed = {"n": [], "p": []}
+    for index, middle in enumerate(middles):
+        for kind, cell, pins, bottom in (("n", n_cell, n_pins, n_bottom), ("p", p_cell, p_pins, p_bottom)):
+            outline = pins["bbox"]
+            if index == 1:
+                trans = db.DTrans(db.DTrans.M90, db.DVector(middle + outline.center().x, bottom - outline.bottom))
+            else:
+                trans = db.DTrans(db.DVector(middle - outline.center().x, bottom - outline.bottom))
+            top.insert(db.DCellInstArray(cell.cell_index(), trans))
+            placed[kind].append({name: [trans * box for _, box in pins[name]] for name in ("sd", "g")} | {"bbox": trans * outline})
+
+    # rings, each tied to its own rail band by a met3 line down the driver's left side
+    ring_boxes = {}
+    for kind in "np":
+        inner = placed[kind][0]["bbox"] + placed[kind][1]["bbox"]
+        cell, pins = devices.tap_ring(layout, inner, "p" if kind == "n" else "n", name=f"bw_ring_{kind}")
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+        ring_boxes[kind] = pins["bbox"]
+        sides = sorted((b for _, b in pins["ring"] if b.height() > b.width()), key=lambda b: b.left)
+        for device, side in zip(placed[kind], sides):
+            source = device["sd"][0]
+            box("met1", min(side.left, source.left), source.bottom, max(side.right, source.right), source.top)
+    outer = min(ring.left for ring in ring_boxes.values())
+    for kind, net, x in (("n", "vss", outer - 2 * LINE_PITCH), ("p", "vdd", outer - LINE_PITCH)):
+        ring = ring_boxes[kind]
+        low, high = band(net, "bottom")
+        vline("met3", x, low, ring.center().y + 0.3)
+        via(top, "met3", "met4", x - 0.3, low, x + 0.3, high)
+        box("met1", x - 0.3, ring.center().y - 0.3, ring.left + devices.TAP_WIDTH, ring.center().y + 0.3)
+        tap(top, "met1", "met3", x, ring.center().y)
+
+    # bw on a met2 bar between the rings, joined to every gate, and the pin up to it from the bottom edge
+    bar = (ring_boxes["n"].top + ring_boxes["p"].bottom) / 2
+    hline("met2", bar, middles[0] - 1.0, pin_x + LINE_WIDTH / 2, 0.4)
+    for device in placed["n"] + placed["p"]:
+        gate = device["g"][0]
+        x = gate.center().x
+        box("met2", x - 0.2, min(gate.bottom, bar), x + 0.2, max(gate.top, bar))
+        via(top, "met1", "met2", x - 0.2, gate.bottom, x + 0.2, gate.top)
+    vline("met3", pin_x, floor, bar + 0.3)
+    via(top, "met2", "met3", pin_x - 0.3, bar - 0.2, pin_x + 0.3, bar + 0.2)
+    devices.label(layout, top, "met3", "bw", (pin_x, floor + 0.1))
+    devices.pin(layout, top, "met3", "bw", db.DBox(pin_x - LINE_WIDTH / 2, floor, pin_x + LINE_WIDTH / 2, floor + RING))
+
+    # outputs up from both drains to the full track, then to each section's full trunk
+    for index, side in enumerate((-1, 1)):
+        drains = [placed[kind][index]["sd"][-1] for kind in "np"]
+        x = drains[0].center().x
+        for drain in drains:
+            via(top, "met1", "met3", drain.left, drain.bottom, drain.right, drain.top)
+        vline("met3", x, drains[0].bottom, track + LINE_WIDTH / 2, 0.4)
+        tap(top, "met3", "met4", x, track)
+        end = at(side, TRUNKS["full"][0])
+        hline("met4", track, x - side * LINE_WIDTH / 2, end + side * LINE_WIDTH / 2)
 
 
 def draw_bias_supply(top, ports, bias_bottom):
@@ -474,13 +552,6 @@ def draw_mid_to_section2(top, at, shield):
     # line, couples more to midp and midn than outn does.
     cover = at(1, GATE_BUSES["b"][1] - 0.5) + 1.5
     box("met5", -cover, 2 * middle - shield - WIDE_WIDTH / 2, cover, shield + WIDE_WIDTH / 2)
-
-    # Section 2's MIM array has three outp lines and two outn lines, so midp and midn each cross outp once more.
-    # A piece of outn under both lines, on section 2's outn trunk, makes up for it.
-    x = at(1, OUTPUTS["n"])
-    low, high = raised - WIDE_PITCH - WIDE_WIDTH, raised + WIDE_PITCH + WIDE_WIDTH
-    box("met4", x - 0.9, low, x + 0.9, high)
-    via(top, "met3", "met4", x - 0.3, low, x + 0.3, high)
 
     starts = {"p": at(-1, OUTPUTS["p"]), "n": at(-1, OUTPUTS["n"])}
     ends = {"p": at(1, GATE_BUSES["a"][1] - 0.6)}

@@ -21,7 +21,13 @@ CMFB_TAIL_UNITS = 8
 CMFB_LOAD_UNITS = 8
 CMFB_CAS_W, CMFB_CAS_L, CMFB_CAS_FINGERS = 32, 1, 8
 
-MIM_SIZE, MIM_UNITS = 29.5, 6
+# MIM bank: lower case units are fixed (bottom plate on vss), upper case switched (on cswp or cswn), each
+# column listed from the bottom row up
+FIXED_SIZE, SWITCHED_SIZE = 15.19, 15.39
+FIXED_UNITS, SWITCHED_UNITS = 10, 12
+BANK = ["pnnp", "PPPP", "NNNN", "nppn", "NNNN", "pnnp", "PPPP", "nppn", "PPPP", "NNNN", "pnnp"]
+PLATES = {"p": ("outp", "vss"), "n": ("outn", "vss"), "P": ("outp", "cswp"), "N": ("outn", "cswn")}
+MIM_ROOM = 16.1  # every unit sits in a slot this size, so either size can be trimmed by 0.6 um in place
 
 NDIODE_W, NDIODE_L, NDIODE_UNITS = 1.5, 10, 5
 NREP_W, NREP_L, NREP_FINGERS = 10, 1, 2
@@ -36,6 +42,8 @@ DECAP_W, DECAP_L = 10, 10
 INV_W, INV_L = 1, 1
 SWITCH_N_W, SWITCH_N_L = 2, 0.15
 SWITCH_P_W, SWITCH_P_L = 4, 0.35
+BANK_SWITCH_W, BANK_SWITCH_L = 6, 0.15
+BANK_RESET_W, BANK_RESET_L = 1, 0.15
 
 # drawing grid
 BUS_WIDTH, BUS_PITCH = 0.4, 0.9
@@ -44,16 +52,18 @@ CLEAR = 0.6
 SEGMENT_GAP = 0.8
 ROW_GAP = 1.0
 BLOCK_GAP = 3.0
-CHANNEL_GAP = 3.0
+CHANNEL_GAP = {"left": 1.6, "right": 3.0}  # the left channel sits closer, so that full's track costs no width
 RES_GAP = 1.0
-MIM_GAP, LINE_WIDTH, STUB_WIDTH = 3.0, 1.0, 2.0
-PLATE_REACH = 0.8
-MIM_PATTERN = ["pnnp", "nppn", "pnnp"]
+MIM_GAP, LINE_WIDTH, STUB_WIDTH = 2.2, 1.0, 2.0  # 0.6 either side of a line, so the bank fits the tails' width
+PLATE_CLEAR = 0.2  # first vss strip to the outer outp line, where extracted outp and outn match to vss
 
-PORTS = "vdd vss inap inan inbp inbn outp outn senp senn vcm ibn ibp en pre".split()
+PORTS = "vdd vss inap inan inbp inbn outp outn senp senn vcm ibn ibp en pre full".split()
 PROBES = ["pcas", "cmfb"]
+# Ports with a single bus still get a trunk in the left channel, carried down as far as the named port's, where
+# the top level picks it up.
+FLOORS = {"full": "en"}
 RAIL = {"p": "vss", "n": "vdd"}
-PAIRS = [("outp", "outn"), ("a.sp", "a.sn"), ("b.sp", "b.sn"), ("ta", "tb")]
+PAIRS = [("outp", "outn"), ("a.sp", "a.sn"), ("b.sp", "b.sn"), ("ta", "tb"), ("cswp", "cswn")]
 LOADS = [("a.lp", "a.ln"), ("b.lp", "b.ln")]
 STRAPS = ["a.lp", "b.lp", "b.ln", "a.ln"]
 
@@ -341,37 +351,64 @@ def degeneration():
     return block
 
 
-def mim_array():
-    """MIM units in a common-centroid pattern, their top plates joined by met4 lines in the gaps."""
+def mim_bank():
+    """MIM units in common-centroid columns, their top plates joined by met4 lines in the gaps and each column's
+    bottom plates by a met3 strip of its own."""
     block = Block()
-    cell, pins = devices.mim(layout, MIM_SIZE, MIM_SIZE)
-    outline = pins["bbox"]
-    assert sum(row.count("p") for row in MIM_PATTERN) == MIM_UNITS == sum(row.count("n") for row in MIM_PATTERN)
-    pitch_x, pitch_y = outline.width() + MIM_GAP, outline.height() + MIM_GAP
-    columns = len(MIM_PATTERN[0])
-    gaps = [(-MIM_GAP / 2 + index * pitch_x, "outp" if index % 2 == 0 else "outn") for index in range(columns + 1)]
-    height = len(MIM_PATTERN) * pitch_y - MIM_GAP
-    for row, names in enumerate(MIM_PATTERN):
-        for column, name in enumerate(names):
-            unit = block.place(cell, pins, db.DVector(column * pitch_x - outline.left, row * pitch_y - outline.bottom))
-            net = "outp" if name == "p" else "outn"
+    units = {kind: devices.mim(layout, size, size) for kind, size in (("fixed", FIXED_SIZE), ("switched", SWITCHED_SIZE))}
+    assert max(FIXED_SIZE, SWITCHED_SIZE) <= MIM_ROOM, "a MIM unit larger than the bank's slots"
+    for letter, count in (("p", FIXED_UNITS), ("n", FIXED_UNITS), ("P", SWITCHED_UNITS), ("N", SWITCHED_UNITS)):
+        assert sum(column.count(letter) for column in BANK) == count, f"the bank holds a wrong number of {letter} units"
+    outline = units["fixed"][1]["bbox"]
+    slot_x, slot_y = outline.width() - FIXED_SIZE + MIM_ROOM, outline.height() - FIXED_SIZE + MIM_ROOM
+    pitch_x, rows = slot_x + MIM_GAP, len(BANK[0])
+    gaps = [(-MIM_GAP / 2 + index * pitch_x, "outp" if index % 2 == 0 else "outn") for index in range(len(BANK) + 1)]
+    height = rows * slot_y
+
+    # Rows abut, since a column's units share their bottom plate. Each unit is centred in its slot.
+    block.strips = []
+    for column, names in enumerate(BANK):
+        cell, pins = units["fixed" if names.islower() else "switched"]
+        outline, strip = pins["bbox"], db.DBox()
+        left = column * pitch_x + devices.snap((slot_x - outline.width()) / 2)
+        for row, name in enumerate(names):
+            bottom = row * slot_y + devices.snap((slot_y - outline.height()) / 2)
+            unit = block.place(cell, pins, db.DVector(left - outline.left, bottom - outline.bottom))
+            strip += unit["bbox"]
+            net = PLATES[name][0]
             plate = unit["top"][0][1]
             x = next(x for x, line in gaps[column:column + 2] if line == net)
             middle = plate.center().y
             block.wire("met4", db.DBox(min(x, plate.left), middle - STUB_WIDTH / 2, max(x, plate.right), middle + STUB_WIDTH / 2))
+        block.strips.append([PLATES[names[0]][1], strip])
+
+    # The first column's vss strip reaches out towards the outp line at the bank's edge. That gives outp the 3.3 fF
+    # to vss that it lacks against outn over the rest of the extracted section.
+    strip = block.strips[0][1]
+    block.strips[0][1] = db.DBox(gaps[0][0] + LINE_WIDTH / 2 + PLATE_CLEAR, strip.bottom, strip.right, strip.top)
     block.lines = [[net, db.DBox(x - LINE_WIDTH / 2, -MIM_GAP / 2, x + LINE_WIDTH / 2, height + MIM_GAP / 2)] for x, net in gaps]
-    # The bottom plates reach out to within 0.2 um of the two outer lines, where the extracted capacitance of
-    # outp's three lines to vss equals that of outn's two.
-    block.plates = db.DBox(-PLATE_REACH, 0, columns * pitch_x - MIM_GAP + PLATE_REACH, height)
     for _, line in block.lines:
         block.box += line
 
-    # The lines end on buses of their own above the array, outside every well. A strap takes each bus up to
+    # The lines end on buses of their own above the bank, outside every well. A strap takes each bus up to
     # the cascodes.
     base = height + MIM_GAP / 2 + CLEAR
     for index, net in enumerate(["vss", "outp", "vss", "outn", "vss"]):
         block.box += block.bus(net, db.DBox(gaps[0][0], base + index * BUS_PITCH, gaps[-1][0], base + index * BUS_PITCH + BUS_WIDTH))
     return block
+
+
+def bank_switches():
+    """Both bank switches sharing their vss strip, then both plate resets, between dummies of their own sizes."""
+    kind, w, l = "nfet_01v8", BANK_SWITCH_W, BANK_SWITCH_L
+    row = [dummy(kind, w, l, "vss"), segment(kind, w, l, ["cswp", "vss", "cswn"], ["full"] * 2, "bar")]
+
+    # The reset devices face the switches with cswn, so that each drain still has like neighbours.
+    w, l = BANK_RESET_W, BANK_RESET_L
+    row += [segment(kind, w, l, ["cswn", "vss", "cswp"], ["pre"] * 2, "bar"), dummy(kind, w, l, "vss")]
+
+    # Its buses leave to the left only, so that the gate buses stay out from under the bank.
+    return mos_block([row], "p", "left", orders=[["vss", "cswp", "vss", "cswn", "vss"]])[0]
 
 
 def cmfb_amplifier():
@@ -450,10 +487,10 @@ def enclose(block):
 def shift(block, vector):
     moved = Block(block.ring, block.reach)
     moved.add(block, vector)
-    for name in ("sides", "edges", "lines", "plates", "dummies", "gap"):
+    for name in ("sides", "edges", "lines", "strips", "dummies", "gap"):
         if hasattr(block, name):
             value = getattr(block, name)
-            if name == "lines":
+            if name in ("lines", "strips"):
                 value = [[net, box.moved(vector)] for net, box in value]
             elif name == "dummies":
                 value = [[end.moved(vector) for end in ends] for ends in value]
@@ -496,22 +533,26 @@ def channel(spans):
 
 def build(path):
     loads, tails = gm_loads(), gm_tails()
-    pair_a, mim, pair_b = gm_pair("a"), mim_array(), gm_pair("b")
+    pair_a, bank, pair_b = gm_pair("a"), mim_bank(), gm_pair("b")
+    switches = bank_switches()
     resistors = degeneration()
     precharge_n, precharge_p = precharge()
     cmfb_n, cmfb_p = cmfb_amplifier()
     bias_n, bias_p = bias()
-    groups = loads + tails + [pair_a, pair_b, resistors] + precharge_n + precharge_p + cmfb_n + cmfb_p + bias_n + bias_p
+    groups = loads + tails + [pair_a, pair_b, switches, resistors] + precharge_n + precharge_p + cmfb_n + cmfb_p + bias_n + bias_p
     for block in groups:
         enclose(block)
 
-    # middle tier: pair A, MIM array, pair B
-    middle = mim.box.center().y
-    pair_a = shift(pair_a, db.DVector(mim.box.left - BLOCK_GAP - pair_a.box.right, middle - pair_a.box.center().y))
-    pair_b = shift(pair_b, db.DVector(mim.box.right + BLOCK_GAP - pair_b.box.left, middle - pair_b.box.center().y))
+    # Middle tier: pair A, MIM bank, pair B. The bank's switches sit under pair A, their source and drain buses
+    # just under the bank, where the vss bus over the drain buses clears the ends of the top plate lines.
+    middle = bank.box.center().y
+    pair_a = shift(pair_a, db.DVector(bank.box.left - BLOCK_GAP - pair_a.box.right, middle - pair_a.box.center().y))
+    pair_b = shift(pair_b, db.DVector(bank.box.right + BLOCK_GAP - pair_b.box.left, middle - pair_b.box.center().y))
+    shield = max(box.top for name, box in switches.buses if name in ("cswp", "cswn")) + BUS_PITCH
+    switches = shift(switches, db.DVector(bank.box.left - BLOCK_GAP - switches.box.right, bank.box.bottom - CLEAR - shield))
 
     # tiers from the top down, each centred on x = 0
-    tiers = [[block] for block in loads] + [[pair_a, mim, pair_b]] + [[block] for block in tails + [resistors]]
+    tiers = [[block] for block in loads] + [[pair_a, bank, pair_b, switches]] + [[block] for block in tails + [resistors]]
     tiers += [[block] for block in precharge_n + precharge_p + cmfb_n + cmfb_p + bias_p + bias_n]
     placed, y = [], 0.0
     for tier in tiers:
@@ -521,8 +562,7 @@ def build(path):
         placed += [shift(block, db.DVector(-outline.center().x, y - outline.top)) for block in tier]
         y -= outline.height() + BLOCK_GAP
     cascodes = placed[len(loads) - 1]
-    mim = placed[len(loads) + 1]
-    tails = placed[len(loads) + 3]
+    bank, switches = placed[len(loads) + 1], placed[len(loads) + 3]
 
     shapes = {}
     for block in placed:
@@ -533,16 +573,28 @@ def build(path):
         for bottom, upper, box in block.vias:
             devices.via_stack(layout, top, bottom, upper, box)
 
-    # MIM top plates up to their buses, bottom plates down to a vss bus of the tails
-    for net, line in mim.lines:
-        bus = next(box for name, box in mim.buses if name == net)
+    # MIM top plates up to their buses
+    for net, line in bank.lines:
+        bus = next(box for name, box in bank.buses if name == net)
         shapes.setdefault("met4", db.Region()).insert(db.DBox(line.left, line.bottom, line.right, bus.top).to_itype(layout.dbu))
         devices.via_stack(layout, top, "met2", "met4", db.DBox(line.left, bus.bottom, line.right, bus.top))
-    bus = max((box for name, box in tails.buses if name == "vss"), key=lambda box: box.top)
-    tab = db.DBox(mim.plates.center().x - 5, bus.bottom, mim.plates.center().x + 5, mim.plates.bottom + 1)
-    shapes.setdefault("met3", db.Region()).insert(mim.plates.to_itype(layout.dbu))
-    shapes["met3"].insert(tab.to_itype(layout.dbu))
-    devices.via_stack(layout, top, "met2", "met3", db.DBox(tab.left, bus.bottom, tab.right, bus.top))
+
+    # The switches' source and drain buses run on under the bank, vss across every column and both drain buses as
+    # far as the last switched column, so that cswp and cswn are equally long and cross the same strips. Every
+    # strip runs down to the vss bus under both drain buses and takes a via on each bus of its own net. A strip
+    # that stopped on the lower drain bus would leave that bus's lower edge bare, which gave it 1.3 fF less to vss.
+    drains = [box for name, box in switches.buses if name in ("cswp", "cswn")]
+    lowest, highest = min(box.bottom for box in drains) - BUS_PITCH, max(box.top for box in drains) + BUS_PITCH
+    shared = [entry for entry in switches.buses if entry[1].bottom >= lowest and entry[1].top <= highest]
+    for entry in shared:
+        net, box = entry
+        right = max(strip.right for name, strip in bank.strips if name != "vss") if net != "vss" else bank.box.right
+        entry[1] = box + db.DBox(box.left, box.bottom, right, box.top)
+    for net, strip in bank.strips:
+        shapes.setdefault("met3", db.Region()).insert(db.DBox(strip.left, lowest, strip.right, strip.top).to_itype(layout.dbu))
+        for name, bus in shared:
+            if name == net:
+                devices.via_stack(layout, top, "met2", "met3", db.DBox(strip.left, bus.bottom, strip.right, bus.top))
 
     # resistor dummies tied to their ring
     resistors = next(block for block in placed if hasattr(block, "dummies"))
@@ -554,7 +606,7 @@ def build(path):
     # the MIM's buses, each pair mirrored about the middle. Neither leaves the row for the channels.
     middle = cascodes.gap.center().x
     straps = [(net, middle + (index - (len(STRAPS) - 1) / 2) * TRUNK_PITCH, placed[:len(loads)]) for index, net in enumerate(STRAPS)]
-    straps += [(net, middle + sign * (len(STRAPS) + 1) / 2 * TRUNK_PITCH, [cascodes, mim]) for net, sign in (("outp", -1), ("outn", 1))]
+    straps += [(net, middle + sign * (len(STRAPS) + 1) / 2 * TRUNK_PITCH, [cascodes, bank]) for net, sign in (("outp", -1), ("outn", 1))]
     for net, x, blocks in straps:
         buses = [box for block in blocks for name, box in block.buses if name == net]
         strap = db.DBox(x - TRUNK_WIDTH / 2, min(box.bottom for box in buses), x + TRUNK_WIDTH / 2, max(box.top for box in buses))
@@ -562,6 +614,7 @@ def build(path):
         for box in buses:
             devices.via_stack(layout, top, "met2", "met3", db.DBox(strap.left, box.bottom, strap.right, box.top))
     local = [(cascodes, net) for net in ("outp", "outn")] + [(block, net) for block in placed[:len(loads)] for net in STRAPS]
+    local += [(switches, net) for net in ("cswp", "cswn")]
     for block, net in local:
         for name, box in block.buses:
             if name == net:
@@ -576,10 +629,10 @@ def build(path):
         if count[net] > 1 and reach != "full":
             sides.setdefault(net, set()).add(reach)
     for net in count:
-        if count[net] > 1:
+        if count[net] > 1 or net in FLOORS:
             sides.setdefault(net, {"left"})
-    edges = {"left": (min(block.box.left for block in placed) - CHANNEL_GAP, -1),
-             "right": (max(block.box.right for block in placed) + CHANNEL_GAP, 1)}
+    bounds = {"left": min(block.box.left for block in placed), "right": max(block.box.right for block in placed)}
+    edges = {"left": (bounds["left"] - CHANNEL_GAP["left"], -1), "right": (bounds["right"] + CHANNEL_GAP["right"], 1)}
 
     # One full-width bus links the two trunks of a net; every other bus goes to its nearer channel. A vss bus
     # goes to both, so that it shields its neighbours all the way out.
@@ -589,7 +642,7 @@ def build(path):
         if reach != "full":
             wanted = wanted & {reach}
         elif len(wanted) > 1 and net in linked and net != "vss":
-            wanted = {"left" if box.left - edges["left"][0] < edges["right"][0] - box.right else "right"}
+            wanted = {"left" if box.left - bounds["left"] < bounds["right"] - box.right else "right"}
         elif len(wanted) > 1:
             linked.add(net)
         reaches.append(wanted)
@@ -602,6 +655,9 @@ def build(path):
             if side in wanted:
                 low, high = spans.get(net, (box.bottom, box.top))
                 spans[net] = (min(low, box.bottom), max(high, box.top))
+        for net, floor in FLOORS.items():
+            if net in spans:
+                spans[net] = (min(spans[net][0], spans[floor][0]), spans[net][1])
         for net, chosen in channel(spans).items():
             trunks[net, side] = []
             for track in chosen:

@@ -8,7 +8,7 @@ select top cell
 
 # pins from the labels, with their use and direction
 port makeall
-foreach name {inp inn vcm iref en pre} { port $name class input }
+foreach name {inp inn vcm iref en pre bw} { port $name class input }
 foreach name {outp outn} { port $name class output }
 port vdd class inout
 port vdd use power

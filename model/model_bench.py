@@ -151,7 +151,7 @@ def block_circuit(tag, section1, section2, nodes):
     for index, pins in ((1, section1), (2, section2)):
         a_p, a_n, b_p, b_n, o_p, o_n = pins
         lines.append(f"xs{index}_{tag} rail 0 {a_p} {a_n} {b_p} {b_n} {o_p} {o_n} {o_p} {o_n} vcm_{tag} "
-                     f"ibn{index}_{tag} ibp{index}_{tag} en pre arrevo_section")
+                     f"ibn{index}_{tag} ibp{index}_{tag} en pre full arrevo_section")
     lines.append(f"xloads_{tag} 0 {midp} {midn} {outp} {outn} model_top_loads")
     lines.append(f"xbuf_{tag} rail 0 {outp} {outn} pinp_{tag} pinn_{tag} pinp_{tag} pinn_{tag} ibn2_{tag} arrevo_buffer")
     lines += [f"cadcp_{tag} pinp_{tag} 0 {ADC_LOAD}", f"cadcn_{tag} pinn_{tag} 0 {ADC_LOAD}"]
@@ -168,7 +168,7 @@ def block_deck(header, netlist):
     """
     body = [".include " + str(ROOT / "benches" / "fixture.spice"), *TOP_LOADS,
             "vrail rail 0 {vdd}", "vref refrail 0 {vdd}", "vcm vcmsrc 0 0.9", "vquiet quiet 0 0.9",
-            "vhi hi 0 {vdd}", "xen rail hi en bench_buffer", "xpre rail 0 pre bench_buffer",
+            "vhi hi 0 {vdd}", "xen rail hi en bench_buffer", "xpre rail 0 pre bench_buffer", "xfull rail hi full bench_buffer",
             "vdrivep drivep 0 dc 0.9 ac 0.5", "vdriven driven 0 dc 0.9 ac 0.5 180"]
     for tag, first, second in (("a", ("drivep", "driven", "quiet", "quiet"), ("quiet", "quiet", "drivep", "driven")),
                                ("b", ("quiet", "quiet", "drivep", "driven"), ("drivep", "driven", "quiet", "quiet"))):

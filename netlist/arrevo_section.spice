@@ -4,7 +4,7 @@
 .include arrevo_cmfb.spice
 .include arrevo_precharge.spice
 
-.subckt arrevo_section vdd vss inap inan inbp inbn outp outn senp senn vcm ibn ibp en pre
+.subckt arrevo_section vdd vss inap inan inbp inbn outp outn senp senn vcm ibn ibp en pre full
 
 * transconductors
 XA vdd vss inap inan outp outn ibn ibp pcas cmfb arrevo_gm
@@ -14,19 +14,63 @@ XB vdd vss inbp inbn outp outn ibn ibp pcas cmfb arrevo_gm
 XCM vdd vss senp senn vcm cmfb ibn pcas arrevo_cmfb
 XPRE vdd vss outp outn vcm pre arrevo_precharge
 
-* integrating capacitors, 6 units of about 1.6 pF per node, sized to centre the cutoff of the extracted filter
-XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
-XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=29.5 L=29.5
+* Integrating capacitors: a bank of small units on each node, half of it switched.
+* The fixed units' size centres the cutoff of the extracted filter at bw = 0. The switched units' size
+* makes them C_node/2 + C_plate, so that with their plates floating (full low) each node keeps half its
+* capacitance: C_plate is the floating plates' own capacitance, which stays on the node in series.
+XCfp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp3 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp4 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp5 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp6 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp7 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp8 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp9 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfp10 outp vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn3 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn4 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn5 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn6 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn7 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn8 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn9 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCfn10 outn vss sky130_fd_pr__cap_mim_m3_1 W=15.19 L=15.19
+XCsp1 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp2 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp3 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp4 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp5 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp6 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp7 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp8 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp9 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp10 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp11 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsp12 outp cswp sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn1 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn2 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn3 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn4 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn5 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn6 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn7 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn8 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn9 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn10 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn11 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+XCsn12 outn cswn sky130_fd_pr__cap_mim_m3_1 W=15.39 L=15.39
+
+* bank switches: the switched units' bottom plates to vss while full is high (bw = 0)
+XMswp cswp full vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron 130 to 180 Ohm, so its zero with 5.7 pF stays above 150 MHz; nfet_01v8, not lvt, so it leaks little when open
+XMswn cswn full vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMswp
+
+* plate reset under precharge, whatever bw is, so that a floating plate starts every wake and mode change
+* at vss with its node at vcm
+XMrstp cswp pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 5.7 pF in about 5 ns
+XMrstn cswn pre vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMrstp
 
 * NMOS bias diode, 5 units
 XMndiode1 nrep ibn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

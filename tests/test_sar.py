@@ -16,7 +16,8 @@ SETTLE_TAU = 5e-9
 SUPPLY = 1.8
 
 
-def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS, clock_swing=SUPPLY, injection=0.0):
+def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS, clock_swing=SUPPLY, injection=0.0,
+                 tone_hz=TONE, rate=SAMPLE_RATE, settle_tau=SETTLE_TAU):
     """Write a capacitor voltage that tracks a tone while the clock is high and then resets.
 
     The clock is high from shift + k T to shift + (k + duty) T, with linear edges centred there.
@@ -24,12 +25,12 @@ def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS
     for GAP after track ends, and then sits at the reset level. From the start of the falling edge
     on, the held value is off by `injection` times the tone, as a track gate's charge injection is.
     """
-    period = 1 / SAMPLE_RATE
-    time = 10e-6 + STEP * np.arange(int(round(periods / TONE / STEP)) + 1)
+    period = 1 / rate
+    time = 10e-6 + STEP * np.arange(int(round(periods / tone_hz / STEP)) + 1)
     peak = 10 ** (gain_db / 20) * VPP / 2
 
     def tone(moment):
-        return offset + peak * np.sin(2 * np.pi * TONE * (moment - time[0]) + 0.7)
+        return offset + peak * np.sin(2 * np.pi * tone_hz * (moment - time[0]) + 0.7)
 
     # Clock as a piecewise-linear trace
     cycles = np.arange(-1, int(np.ceil((time[-1] - time[0]) / period)) + 2)
@@ -43,7 +44,7 @@ def sampled_wave(path, gain_db, shift=0.0, duty=0.5, offset=0.0, periods=PERIODS
     index = np.searchsorted(rises, time, side="right") - 1
     since_rise = time - rises[index]
     fall = falls[index]
-    value = np.where(time <= fall, offset + (tone(time) - offset) * (1 - np.exp(-since_rise / SETTLE_TAU)),
+    value = np.where(time <= fall, offset + (tone(time) - offset) * (1 - np.exp(-since_rise / settle_tau)),
                      np.where(time <= fall + GAP, tone(fall), offset))
     edge = (time > fall - EDGE / 2 + STEP / 2) & (time <= fall + GAP)
     value = np.where(edge, value + injection * (tone(fall) - offset), value)
@@ -98,6 +99,29 @@ def test_droop_sign(tmp_path, run_tool, ac_db, droop):
     result = run_sar(run_tool, wave)
     assert result.figures["droop_signed_db"] == pytest.approx(droop, abs=0.01)
     assert result.figures["droop_db"] == pytest.approx(abs(droop), abs=0.01)
+
+
+# 2 Mb/s mode: 800 kHz at 16 MS/s, 20 samples a period
+WIDE_TONE = 800e3
+WIDE_RATE = 16e6
+
+
+@pytest.mark.parametrize("gain_db", [-3.0, 0.0])
+def test_wide_tone(tmp_path, run_tool, gain_db):
+    wave = sampled_wave(tmp_path / "sar_wave.txt", gain_db, tone_hz=WIDE_TONE, rate=WIDE_RATE, settle_tau=1e-9)
+    ac_file(tmp_path / "sar_ac.txt", gain_db + 0.1, frequency=WIDE_TONE)
+    result = run_tool("sar.py", wave, "--tone", WIDE_TONE, "--vpp", VPP, "--periods", PERIODS)
+    assert result.code == 0, result.stderr
+    assert result.figures["sampled_gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert result.figures["droop_signed_db"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_wide_record_read_at_half_the_tone_fails(tmp_path, run_tool):
+    wave = sampled_wave(tmp_path / "sar_wave.txt", -1.0, tone_hz=WIDE_TONE, rate=WIDE_RATE)
+    ac_file(tmp_path / "sar_ac.txt", -1.0)
+    result = run_sar(run_tool, wave)
+    assert result.failed_cleanly(), result.stderr
+    assert "need" in result.stderr
 
 
 def test_ac_file_named_apart(tmp_path, run_tool):

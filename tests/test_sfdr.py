@@ -108,3 +108,34 @@ def test_default_file(make_wave, run_tool, tmp_path):
     environment.pop("SIGNOFF_DIR")
     result = run_tool("sfdr.py", "--tone", TONE, "--periods", PERIODS, env=environment)
     assert result.failed_cleanly(), result.stderr
+
+
+# 2 Mb/s mode: 100 kHz over two periods, as the wide configuration reads it
+WIDE_TONE = 100e3
+WIDE_PERIODS = 2
+
+
+@pytest.mark.parametrize("spur_hz", [3 * WIDE_TONE, 200e3, 2.8e6])
+def test_wide_tone(make_wave, run_tool, spur_hz):
+    path = make_wave([(WIDE_TONE, 0.1), (spur_hz, 0.002)], WIDE_PERIODS / WIDE_TONE, offset=0.9)
+    result = run_tool("sfdr.py", path, "--tone", WIDE_TONE, "--periods", WIDE_PERIODS)
+    assert result.code == 0, result.stderr
+    assert result.figures["sfdr_db"] == pytest.approx(decibels(50), abs=0.1)
+    assert result.figures["fundamental_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert result.figures["spur_hz"] == pytest.approx(spur_hz)
+
+
+# A deck left at 50 kHz under a post set for 100 kHz: its second harmonic is read as the fundamental
+def test_tone_at_half_the_given_frequency_reads_negative(make_wave, run_tool):
+    path = make_wave([(WIDE_TONE / 2, 0.1), (WIDE_TONE, 0.001)], WIDE_PERIODS / WIDE_TONE)
+    result = run_tool("sfdr.py", path, "--tone", WIDE_TONE, "--periods", WIDE_PERIODS)
+    assert result.code == 0, result.stderr
+    assert result.figures["sfdr_db"] == pytest.approx(-40.0, abs=0.1)
+    assert result.figures["spur_hz"] == pytest.approx(WIDE_TONE / 2)
+
+
+def test_wide_record_too_short_fails(make_wave, run_tool):
+    path = make_wave([(WIDE_TONE, 0.1)], 0.9 * WIDE_PERIODS / WIDE_TONE)
+    result = run_tool("sfdr.py", path, "--tone", WIDE_TONE, "--periods", WIDE_PERIODS)
+    assert result.failed_cleanly(), result.stderr
+    assert "need 2000" in result.stderr

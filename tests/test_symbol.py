@@ -38,5 +38,5 @@ def test_symbol_includes_the_macro_and_its_blocks(tmp_path):
     text = netlist(tmp_path, CASES / "arrevo_symbol.sch")
     includes = re.findall(r"^\.include (\S+)$", text, re.M)
     assert [os.path.basename(path) for path in includes] == ["arrevo_filter.spice", "arrevo_section.spice",
-                                                              "arrevo_bias.spice"]
+                                                              "arrevo_bias.spice", "arrevo_buffer.spice"]
     assert all(os.path.isfile(path) for path in includes)

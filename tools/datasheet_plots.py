@@ -37,15 +37,19 @@ def footer(figure, text):
 
 
 def magnitude(pyplot, runs, label, out):
+    """Both bandwidths: bw = 0 from the runs ac_CORNER, bw = 1 from ac_CORNER_bw1."""
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
-    for corner in CORNERS:
-        for temperature in TEMPERATURES:
-            path = os.path.join(runs, f"ac_{corner}", "spec", "ac",
-                                f"{corner}_temp_{temperature}", "ac_response.txt")
-            _, data = read_table(path, 2)
-            axes.semilogx(data[:, 0], data[:, 1], STYLES[temperature], color=COLOURS[corner],
-                          linewidth=1.0, label=f"{corner}, {temperature} C")
-    axes.axvspan(0.35e6, 0.65e6, color="0.9", zorder=0, label="cutoff window")
+    for mode, folder, case in ((0, "ac_{corner}", "{corner}_temp_{temperature}"),
+                               (1, "ac_{corner}_bw1", "{corner}_bw_1.0_temp_{temperature}")):
+        for corner in CORNERS:
+            for temperature in TEMPERATURES:
+                path = os.path.join(runs, folder.format(corner=corner), "spec", "ac",
+                                    case.format(corner=corner, temperature=temperature), "ac_response.txt")
+                _, data = read_table(path, 2)
+                axes.semilogx(data[:, 0], data[:, 1], STYLES[temperature], color=COLOURS[corner],
+                              linewidth=1.0, label=f"{corner}, {temperature} C" if mode == 0 else None)
+    axes.axvspan(0.35e6, 0.65e6, color="0.9", zorder=0, label="cutoff window, bw = 0")
+    axes.axvspan(0.70e6, 1.30e6, color="0.95", zorder=0, label="cutoff window, bw = 1")
     axes.axhline(-3.0, color="0.5", linewidth=0.6)
     axes.set_xlim(1e4, 1e7)
     axes.set_ylim(-40, 5)
@@ -156,7 +160,7 @@ def main(argv=None):
     from matplotlib import pyplot
 
     try:
-        magnitude(pyplot, arguments.runs, f"signoff sim ac at tt, slow_cold and fast_hot, "
+        magnitude(pyplot, arguments.runs, f"signoff sim ac at tt, slow_cold and fast_hot, bw = 0 and 1, "
                   f"extracted macro; {arguments.label}", arguments.out)
         wake(pyplot, arguments.runs, "slow_cold", 85, f"signoff sim wake at slow_cold, 85 C, "
              f"extracted macro; {arguments.label}", arguments.out)

@@ -139,3 +139,19 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 **The section's own row fell to 1.5% inside its slow end.** Its testbench still loaded the section with the ADC's 1 pF, which the section no longer drives, on top of the larger MIM units (0.2792 MHz at slow_cold and 85 C against 0.2751). The testbench now drives the buffer, as section 2 does in the filter, which gives 0.2988 to 0.5084 MHz.
 
 **Section 2's vss trunks broke the met3 spacing at the buffer's edge.** The buffer's vss stubs sit 0.2 um nearer its axis than the section's trunks. Each trunk now ends at the buffer's edge, where it abuts its stub.
+
+## Bandwidth bank
+
+**The first bank sizes, taken from the schematic, gave a mode ratio of only 1.93 to 1.96 on the extracted macro.** With 10 fixed units of 15.46 um and 12 switched units of 15.18 um a node, the extracted cutoff at bw = 1 ran from 0.713 to 1.208 MHz, 1.9% inside the slow end of its window. Each floating plate carries 191 fF of its own (112 fF to vss, 63 fF to its own node's lines and 11 fF to the other plate), and the nodes' own wiring does not switch, so each node kept more than half its capacitance. The units went to 15.19 um fixed and 15.39 um switched, which leaves the node at bw = 0 as it was and gives 0.7338 to 1.2429 MHz at bw = 1 (4.8% and 4.6% inside) and 0.3633 to 0.6261 MHz at bw = 0 (3.8% and 3.8% inside).
+
+**The cutoff window at bw = 0 lost 0.5% of margin to the bank.** The ratio of the fastest to the slowest cutoff grew from 1.706 to 1.724. The cause was not isolated. The 44 small units carry more perimeter and more wiring than the 12 large ones did, and those need not follow the MIM corners as the plate area does. Centred, the window keeps 3.8% at each end, against 4.5% and 4.1% before.
+
+**At bw = 1 the floating plates started each wake at -0.45 V.** The wake testbench starts from a filter that was never precharged, whose nodes sit near 1.4 V, and the plates sit at vss. When precharge pulled the nodes down to vcm, each plate was pushed 0.5 V below vss, the switch's drain junction clamped it, and the plates then crept back over tens of microseconds. That left 0.87 mV of differential error at ready at slow_cold and 85 C and a slow drift after it. A plate reset switch (nfet_01v8, 1/0.15 um) on each of cswp and cswn, gated by pre, now holds the plates at vss under every precharge, whatever bw is. Every wake and every mode change under precharge then leaves the plates at vss with their nodes at vcm, and the error at ready fell to 0.0003 mV.
+
+**The bank's drivers leaked 104 nA in power-down at bw = 1.** Their PMOS devices (pfet_01v8, 1/0.15 um) are off when bw is high, and at ff and 85 C a pfet_01v8 of that length leaks 57 nA. At L = 0.5 um it leaks 4 pA, so the drivers' PMOS devices are now 1/0.5 um and power-down reads 20.3 nA in both modes.
+
+**The section's switches did not fit under the middle of the bank.** Centred below it they made the middle tier 96.7 um tall. They sit under pair A instead, and both plate buses run the same span under the bank with vss on both sides, so cswp and cswn match to 0.03 fF in every coupling although they are not mirror images.
+
+**The new bank's equal line counts left outn 3.3 fF heavier to vss.** The old array had three outp lines and two outn lines, which offset about 2.7 fF that the rest of the section puts on outn. With six lines of each, column 0's vss strip now ends 0.2 um from the outer outp line, which brings the difference to 0.2 fF. The top level's piece of outn under section 1's lines across section 2 went too, since each of midp and midn now crosses as many outp lines as outn lines.
+
+**The `full` line needed a track of its own down the left channel.** Every left track was taken through the bias rows, and with the channel where it was the section came out 1.4 um wider. The left channel now sits 1.6 um from the tails' ring instead of 3.0 um, and the top level's constants for the left trunks moved with it.
