@@ -2,7 +2,7 @@
 
 Arrevo is a hard macro for the receive baseband of a Bluetooth Low Energy radio on SKY130. It is a second-order, fully differential gm-C lowpass with its -3 dB point near 0.5 MHz. It runs straight from the rail of a PFM boost converter, with no LDO in between, and rejects the converter's ripple itself. Every signal path is differential and each integrator node has its own common-mode feedback, so the ripple reaches the signal only as common mode. Matched devices then keep that common mode from turning differential.
 
-The filter is two identical integrator sections. Each section is a pair of equal transconductors (res_high_po-degenerated NMOS pairs with cascoded pfet_01v8_lvt loads) summing into one cap_mim_m3_1 pair (six 29.5 um units a side, about 10.6 pF), with its own differential-difference CMFB amplifier and precharge switches. An output buffer, a unity-gain follower on each side, drives the pins, so a SAR ADC's switched sampling capacitor loads the buffer and not section 2. A bias block mirrors the 5 uA reference into both sections, brings every gate line up within about 1.3 us through start-up kickers that switch themselves off, and opens the reference path in power-down. A SystemVerilog sequencer on the 8 MHz chip clock wakes the filter. The whole macro is drawn: two placements of the drawn section, the drawn bias block, the drawn buffer and a top level with the balance MIMs, its wiring, a supply ring and pins at its edge.
+The filter is two identical integrator sections. Each section is a pair of equal transconductors (res_high_po-degenerated NMOS pairs with cascoded pfet_01v8_lvt loads) summing into one cap_mim_m3_1 bank a side (22 units near 0.5 pF, about 10.6 pF), with its own differential-difference CMFB amplifier and precharge switches. The bw pin selects the 2 Mb/s mode of BLE 5: at bw = 1 the switched half of each bank floats, so the cutoff doubles to about 0.94 MHz at tt while Gm, current and Q stay. An output buffer, a unity-gain follower on each side, drives the pins, so a SAR ADC's switched sampling capacitor loads the buffer and not section 2. A bias block mirrors the 5 uA reference into both sections, brings every gate line up within about 1.3 us through start-up kickers that switch themselves off, and opens the reference path in power-down. A SystemVerilog sequencer on the 8 MHz chip clock wakes the filter. The whole macro is drawn: two placements of the drawn section, the drawn bias block, the drawn buffer and a top level with the balance MIMs, its wiring, a supply ring and pins at its edge.
 
 ```
                 section 1                        section 2          buffer
@@ -15,23 +15,25 @@ The filter is two identical integrator sections. Each section is a pair of equal
          +-------------------------------------------------------+
 
  iref --> arrevo_bias --> ibn, ibp to each section; section 2's ibn line also feeds the buffer's tails
+ bw --> one inverter a section --> full, the bank switches of that section
  wake, clk --> arrevo_sequencer --> en, pre (through kit inverters), ready
 ```
 
-With equal Gm on all four transconductors and node capacitance C, the response is w0^2/(s^2 + s w0/Q + w0^2) with w0 = 2 Gm/C and Q = 1, so the -3 dB point sits at 1.272 f0 with about 1 dB of peaking (0.9 dB in the extracted macro, whose loaded Q is near 0.92). The kit's resistor and MIM corners and their temperature coefficients move the cutoff by nearly the whole window, so the MIM size is chosen on the extracted macro to keep at least 3% at both ends of the specification's window. The ac testbench gives 0.4680 MHz at tt and 27 C.
+With equal Gm on all four transconductors and node capacitance C, the response is w0^2/(s^2 + s w0/Q + w0^2) with w0 = 2 Gm/C and Q = 1, so the -3 dB point sits at 1.272 f0 with about 1 dB of peaking (0.9 dB in the extracted macro, whose loaded Q is near 0.92). The kit's resistor and MIM corners and their temperature coefficients move the cutoff by nearly the whole window, so the MIM size is chosen on the extracted macro to keep at least 3% at both ends of the specification's window. The ac testbench gives 0.4674 MHz at tt and 27 C, and 0.9367 MHz at bw = 1.
 
 ## Ports
 
 | Port | Direction | Edge of the macro | Description |
 |---|---|---|---|
-| vdd | supply | right, y 259.0 to 269.0 um (met4 and met5), and the inner ring | 1.62 to 1.98 V plus ripple |
+| vdd | supply | right, y 248.2 to 258.2 um (met4 and met5), and the inner ring | 1.62 to 1.98 V plus ripple |
 | vss | supply | the outer ring on every edge (met4 and met5) | ground |
-| inp, inn | input | left, y 415.6 and 418.4 um (met3) | differential input at common mode vcm, from a 5 kOhm source per side |
+| inp, inn | input | left, y 408.3 and 411.1 um (met3) | differential input at common mode vcm, from a 5 kOhm source per side |
 | outp, outn | output | top, x 351.3 and 332.1 um (met3) | buffered differential output at common mode vcm, characterised into a SAR ADC's 1 pF sampling capacitor per side at up to 16 MS/s |
 | vcm | input | bottom, x 212.5 um (met3) | common-mode reference, 0.9 V, from a 1 kOhm source |
 | iref | input | bottom, x 328.0 um (met3) | 5 uA reference current flowing into the pin |
 | en | input | bottom, x 208.3 um (met3) | 1 enables the bias, 0 is power-down |
-| pre | input | bottom, x 209.7 um (met3) | 1 holds every integrator node at vcm |
+| pre | input | bottom, x 209.7 um (met3) | 1 holds every integrator node at vcm and every floating plate at vss |
+| bw | input | bottom, x 205.5 um (met3) | 0 for the 1 Mb/s mode (0.35 to 0.65 MHz), 1 for the 2 Mb/s mode (0.70 to 1.30 MHz). Change it only while pre is high. |
 
 Positions are the left or lower edge of each 0.6 um pin, from the macro's lower-left corner. The LEF abstract is [lef/arrevo_filter.lef](lef/arrevo_filter.lef), written by Magic from the top GDS by `make lef` (lef/write_lef.tcl). A chip's xschem schematic places the macro with [xschem/arrevo_filter.sym](xschem/arrevo_filter.sym), which netlists against netlist/arrevo_filter.spice and includes the section, bias and buffer netlists. Add the project's xschem/ and netlist/ folders to XSCHEM_LIBRARY_PATH.
 
@@ -43,44 +45,46 @@ A SAR ADC connects its sampling capacitor to each output for the track phase and
 
 ## Results
 
-The [datasheet](doc/datasheet.md) gives every row with its corner and source, the main curves and the model's parameters. The figures below come from `signoff run signoff/arrevo.toml` (signoff 1.6c) at commit 4152266, run on 2026-12-23 in a clean clone's CI, which ended SIGNOFF PASS. Every bench on arrevo_filter simulates the whole extracted macro (Magic, capacitance only, flat), buffer included, and the benches' kit inverters are the kit's extracted layout. The stability bench opens the loop at the sense ports, which the flat macro joins to the outputs, so it runs arrevo_filter_core from the schematic with the section, bias block and buffer extracted and leaves out the top level's own wiring (about 100 fF on each integrating node). Mismatch rows use 10 (ripple) and 5 (SFDR) fixed-seed samples at each corner and ripple frequency.
+The [datasheet](doc/datasheet.md) gives every row with its corner and source, the main curves and the model's parameters. The figures below come from a clean clone's CI at commit 2f47c78 (signoff 1.6c, 2026-12-23), in which every configuration ended SIGNOFF PASS. Every bench on arrevo_filter simulates the whole extracted macro (Magic, capacitance only, flat), buffer included, and the benches' kit inverters are the kit's extracted layout. The stability bench opens the loop at the sense ports, which the flat macro joins to the outputs, so it runs arrevo_filter_core from the schematic with the section, bias block and buffer extracted and leaves out the top level's own wiring (about 100 fF on each integrating node).
 
-| Row | Limit | Worst |
-|---|---|---|
-| -3 dB cutoff, untrimmed, at -40, 27 and 85 C | 0.35 to 0.65 MHz | 0.3656 and 0.6236 MHz |
-| ripple rejection, 20 mVpp sawtooth at 200 kHz and 2.8 MHz | at least 40 dB (stretch 50) | 64.3 dB |
-| SFDR, 50 kHz at 200 mVpp, with ripple | at least 40 dB | 64.5 dB |
-| output noise, 10 kHz to 1 MHz (.noise estimate) | at most 200 uV | 154.5 uV |
-| enable to ready | at most 10 us | 7.75 us |
-| common mode at ready, at the buffered pins | at most 10 mV | 4.71 mV |
-| differential error at ready | at most 2 mV | 0.26 mV |
-| power-down current | at most 100 nA (stretch 20) | 20.3 nA |
-| active current, tt | at most 450 uA | 254 uA |
-| 50 kHz over 2 MHz, whole filter woken by its sequencer | at least 18 dB | 25.2 dB (28.8 dB at tt) |
-| CMFB phase margin | at least 45 deg | 72.3 deg |
-| SAR droop at 16 MS/s, 400 kHz tone, every corner and slow_cold at 85 C (the project's own row) | at most 0.2 dB | 0.111 dB |
-| model cutoff against the transistors | at most 5% | 0.17% |
-| sequencer bench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 |
-| sequencer setup and hold slack, 5% derate | at least 0 ns | 6.40 and 0.144 ns |
-| sequencer routing and antenna violations | 0 | 0 |
+`signoff run signoff/arrevo.toml` holds the specification at bw = 0. Its mismatch rows use 10 (ripple) and 5 (SFDR) fixed-seed samples at each corner and ripple frequency. `signoff run signoff/wide.toml` holds the 2 Mb/s mode at bw = 1 to the project's own limits, which are the specification's with the bandwidth doubled: the cutoff window becomes 0.70 to 1.30 MHz, the noise band 10 kHz to 2 MHz with a limit of 283 uV, the SFDR tone 100 kHz and the SAR tone 800 kHz. Its ripple and SFDR rows use 5 fixed-seed samples at each corner and ripple frequency, for CI time. Its transient benches settle for half as long as at bw = 0, since the filter's time constants halve, and its cutoff row also runs at the five crossings of the crossings configuration on the extracted macro.
 
-Against the macro without the buffer (commit 89c4147), ripple rejection lost 3.9 dB (68.2 to 64.3 dB, slow_cold at 200 kHz, sample 3), SFDR gained 1.8 dB (62.7 to 64.5 dB) and noise fell by 0.2 uV (154.7 to 154.5 uV), since the larger MIM units lower kT/C by about as much as the buffer adds. The buffer's offset raised the common mode at ready from 2.49 to 4.71 mV and the active current from 173 to 254 uA. The stretch figure of 20 nA for power-down is now missed by 0.3 nA, which the buffer's leakage adds (signoff/pending says so). The SAR droop is 0.11 dB at slow_cold, 0.015 dB at tt and under 0.01 dB at fast_hot. In power-down the buffer's outputs are not held and drift up to about 1.45 V. They return to vcm about 1 us after en rises, before precharge is released, so the pins carry no valid level until then.
+| Row | Limit, bw = 0 | Worst, bw = 0 | Limit, bw = 1 | Worst, bw = 1 |
+|---|---|---|---|---|
+| -3 dB cutoff, untrimmed, at -40, 27 and 85 C | 0.35 to 0.65 MHz | 0.3633 and 0.6261 MHz | 0.70 to 1.30 MHz | 0.7336 and 1.2424 MHz (crossings 0.7336 to 1.2390) |
+| ripple rejection, 20 mVpp sawtooth at 200 kHz and 2.8 MHz | at least 40 dB (stretch 50) | 64.6 dB | at least 40 dB | 62.1 dB |
+| SFDR, 200 mVpp, with ripple | at least 40 dB at 50 kHz | 63.9 dB | at least 40 dB at 100 kHz | 64.9 dB |
+| output noise (.noise estimate) | at most 200 uV, 10 kHz to 1 MHz | 154.6 uV | at most 283 uV, 10 kHz to 2 MHz | 213.5 uV |
+| enable to ready | at most 10 us | 7.75 us | at most 10 us | 7.75 us |
+| common mode at ready, at the buffered pins | at most 10 mV | 4.71 mV | at most 10 mV | 4.71 mV |
+| differential error at ready | at most 2 mV | 0.26 mV | at most 2 mV | 0.0005 mV |
+| power-down current, fast_hot | at most 100 nA (stretch 20) | 20.3 nA | at most 100 nA | 20.3 nA |
+| active current, tt | at most 450 uA | 254 uA | at most 450 uA | 254 uA |
+| 50 kHz over 2 MHz, whole filter woken by its sequencer | at least 18 dB | 25.1 dB (28.8 dB at tt) | | |
+| CMFB phase margin | at least 45 deg | 72.4 deg | at least 45 deg (target 60) | 56.8 deg |
+| SAR droop at 16 MS/s (the project's own row) | at most 0.2 dB, 400 kHz | 0.111 dB | at most 0.2 dB, 800 kHz | 0.106 dB |
+| model cutoff against the transistors | at most 5% | 0.24% | | |
+| sequencer bench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | |
+| sequencer setup and hold slack, 5% derate | at least 0 ns | 6.40 and 0.144 ns | | |
+| sequencer routing and antenna violations | 0 | 0 | | |
 
-The configuration plants four faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line in its netlist and its layout script (caught by the power-down row), section 1's balance MIMs left at their old 1 pF size in the top level's netlist and layout script (caught by the model's cutoff agreement), the buffer's p-side tail at a quarter of its width in its netlist and layout script (caught by the SAR droop row), and the sequencer's ready count cut from 44 to 30 (caught by the sequencer's bench). Each circuit fault stays LVS-clean, so the extracted figure is the one that moves.  The figures under the faults are 73 uA of power-down current, 6.1 to 6.2% of model cutoff error, 0.25 to 0.30 dB of SAR droop at every corner, and 12 failed checks.
+Against the single-bandwidth macro (commit cbd2cb4), the cutoff window's margins went from 4.5% and 4.1% to 3.8% at each end, ripple rejection rose from 64.3 to 64.6 dB, SFDR fell from 64.5 to 63.9 dB, noise rose from 154.5 to 154.6 uV, and the model's cutoff error rose from 0.17% to 0.24%. The node capacitance stayed at 11.19 pF (section 1) and 11.23 pF (section 2) at tt. At bw = 1 the CMFB loop crosses over at about 1.6 MHz and keeps 56.8 degrees at fast_hot, which meets the 45 degree row but misses the plan's 60 degree target (signoff/pending says so). The stretch figure of 20 nA for power-down is missed by 0.3 nA in both modes, which the buffer's leakage adds. In power-down the buffer's outputs are not held and drift up to about 1.45 V. They return to vcm about 1 us after en rises, before precharge is released, so the pins carry no valid level until then.
 
-`signoff run signoff/macro.toml` passes KLayout's and Magic's DRC, Netgen's LVS and the extraction of the section, the bias block, the buffer and the whole macro, checks the LEF abstract against the layout and a fresh copy of it, and holds the whole extracted macro to the specification's 40 dB of ripple rejection with no mismatch, which is the layout's own symmetry. At commit 4152266 it reads 111.1 dB at 200 kHz and 110.6 dB at 2.8 MHz at tt (109.6 dB worst, fast_hot at 2.8 MHz), against a target of 90 dB. Its planted fault, the crossover tapping both B-input lines from outp, is caught by LVS. `signoff run signoff/buffer.toml` passes the buffer's DRC, LVS and extraction and holds each follower's phase margin, with its loop opened at its sense gate, to at least 60 degrees into 1 pF and into 10 fF, which stands for the pin's wiring alone while the ADC converts (62.3 degrees worst, fast_hot into 10 fF, and 71.5 degrees into 1 pF). `signoff run signoff/bias.toml` passes the bias block's DRC, LVS and extraction and holds every output line to within 2% of its final value at most 1.5 us after en rises, loaded by copies of the sections' bias devices (1.28 us worst, slow_cold at 85 C). `signoff run signoff/section.toml` holds one section alone as a lossy integrator, driving the buffer as section 2 does, to its share of the cutoff window (0.2988 to 0.5084 MHz against 0.2751 to 0.511 MHz, extracted, 0.5% inside the fast end) and catches a planted layout fault (one MIM unit joined to the wrong plate) by LVS.
+The arrevo configuration plants four faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line in its netlist and its layout script (caught by the power-down row at 73 uA), section 1's balance MIMs left at their old 1 pF size in the top level's netlist and layout script (caught by the model's cutoff agreement at 6.2 to 6.3%), the buffer's p-side tail at a quarter of its width in its netlist and layout script (caught by the SAR droop row at slow_cold and 85 C, 0.456 dB), and the sequencer's ready count cut from 44 to 30 (caught by the sequencer's bench with 12 failed checks). The wide configuration plants the bank's drivers taking bw un-inverted, in the top level's netlist and layout script, so that bw = 1 keeps the full capacitance. Its cutoff row catches it at 0.3633 to 0.6261 MHz. Each circuit fault stays LVS-clean, so the extracted figure is the one that moves.
 
-`signoff run signoff/crossings.toml` runs the shortest benches at the crossings of the specification's ranges, with every block schematic so that the headroom testbench can read device margins. At commit 4152266 its least drain-source margin over the saturated devices of both sections and the buffer, at rest and at both peaks of the SFDR tone, was 48.2 mV (a tail of section 1 at fs, 1.62 V, 85 C, against 40 mV), the common mode at ready at the pins was 5.18 mV at worst (ff, 1.98 V, -40 C), the buffer kept 62.7 degrees, and its wake, CMFB and SFDR rows held with the margins given in the datasheet. It also runs the power-down bench at 85 C for ff, fs, sf, ss and tt at 1.62 and 1.98 V. The worst process is fs, at 63.4 nA (1.98 V).
+`signoff run signoff/macro.toml` passes KLayout's and Magic's DRC, Netgen's LVS and the extraction of the section, the bias block, the buffer and the whole macro, checks the LEF abstract against the layout and a fresh copy of it, and holds the whole extracted macro to the specification's 40 dB of ripple rejection with no mismatch, in both modes, which is the layout's own symmetry. At tt it reads 108.1 and 108.2 dB at bw = 0 (106.7 dB worst, fast_hot at 200 kHz) and 100.3 dB at bw = 1 (97.7 dB worst, fast_hot at 2.8 MHz), against a target of 90 dB. Its planted fault, the crossover tapping both B-input lines from outp, is caught by LVS. `signoff run signoff/buffer.toml` passes the buffer's DRC, LVS and extraction and holds each follower's phase margin to at least 60 degrees into 1 pF and into 10 fF. `signoff run signoff/bias.toml` passes the bias block's DRC, LVS and extraction and holds every output line to within 2% of its final value at most 1.5 us after en rises. `signoff run signoff/section.toml` holds one section alone as a lossy integrator, driving the buffer as section 2 does, to its share of the cutoff window (0.2971 to 0.5108 MHz against 0.2751 to 0.511 MHz, extracted, 0.03% inside the fast end) and catches a planted layout fault (one fixed outn unit joined to an outp line) by LVS.
 
-CI on a clean clone with 8 cores took 27.9 minutes and 146 core-minutes of user time at that commit, with other simulations sharing the machine, and 20.4 minutes and 122 core-minutes at commit 0707d5d on an otherwise idle machine, with the same figures in every configuration.
+`signoff run signoff/crossings.toml` runs the shortest benches at the crossings of the specification's ranges, with every block schematic so that the headroom testbench can read device margins. Its least drain-source margin over the saturated devices of both sections and the buffer, at rest and at both peaks of the SFDR tone, was 48.2 mV (a tail of section 1 at fs, 1.62 V, 85 C, against 40 mV), the common mode at ready at the pins was 5.18 mV at worst (ff, 1.98 V, -40 C), the CMFB loop kept 72.8 degrees at bw = 0 and 57.3 degrees at bw = 1, the buffer 62.7 degrees, and its wake and SFDR rows held with the margins given in the datasheet. It also runs the power-down bench at 85 C for ff, fs, sf, ss and tt at 1.62 and 1.98 V. The worst process is fs, at 63.4 nA (1.98 V). Its schematic lacks the floating plates' own capacitance and the nodes' wiring, which are a larger share of each node at bw = 1, so the bw = 1 cutoff at the crossings runs in the wide configuration instead.
+
+CI on a clean clone with 8 cores took 39.0 minutes and 251 core-minutes of user time at commit 2f47c78, over the 30 minutes and 150 core-minutes that it should keep to (signoff/pending says so). On this machine the arrevo configuration alone took 26.5 minutes and 153 core-minutes in a run of its own, with its buffer fault still rerunning its row at every corner, and the same ripple run of the single-bandwidth macro takes 38 s of CPU alone and 44 s with one other run beside it, so the machine's load moves these figures by tens of percent.
 
 ## Layout
 
-The macro is 656.7 x 528.0 um (0.347 mm2). Section 1 sits on the left as drawn and section 2 on the right, mirrored, so that both B inputs face each other across a 10 um gap. The bias block sits at the bottom centre under a routing channel that carries vcm, en, pre and the bias currents to each section's left channel. Section 2's outputs run up its right channel into the buffer, which sits at the top of the gap on the axis between them, and across to both B inputs, where the inversion is one symmetric crossover with one via on each line. The buffer's outputs go straight up to the pins, each joined to its sense gate over the buffer's top edge. Section 2's NMOS bias line reaches the buffer's tails up the gap, between the two sections' outer vss trunks. Section 1's outputs cross over the B-input bundle, under which a met5 vss cover lies, and over section 2's MIM array on met5 to section 2's A inputs, and the 0.1 pF balance MIMs (7 um squares) sit left of the buffer above section 1's corner. Every p/n pair runs mirror-symmetric between vss shields, and the vdd ring opens above the buffer's outputs and the balance MIMs, so no vdd runs beside an integrating node or an output pin. The buffer's vdd strap reaches the ring at the right end of that opening, 10 um clear of outp. The vss ring lies outside and the vdd ring inside, each 3 um of met4 and met5, and vdd reaches the right edge through a gap in the vss ring.
+The macro is 656.7 x 506.4 um (0.333 mm2). Section 1 sits on the left as drawn and section 2 on the right, mirrored, so that both B inputs face each other across a 10 um gap. The bias block sits at the bottom centre under a routing channel that carries vcm, en, pre, the bias currents and each section's own bank line to its left channel. The two bank drivers, one inverter for each section, sit left of the bottom pins beside the bw pin. Section 2's outputs run up its right channel into the buffer, which sits at the top of the gap on the axis between them, and across to both B inputs, where the inversion is one symmetric crossover with one via on each line. The buffer's outputs go straight up to the pins, each joined to its sense gate over the buffer's top edge. Section 2's NMOS bias line reaches the buffer's tails up the gap, between the two sections' outer vss trunks. Section 1's outputs cross over the B-input bundle, under which a met5 vss cover lies, and over section 2's MIM array on met5 to section 2's A inputs, and the 0.1 pF balance MIMs (7 um squares) sit left of the buffer above section 1's corner. Every p/n pair runs mirror-symmetric between vss shields, and the vdd ring opens above the buffer's outputs and the balance MIMs, so no vdd runs beside an integrating node or an output pin. The buffer's vdd strap reaches the ring at the right end of that opening, 10 um clear of outp. The vss ring lies outside and the vdd ring inside, each 3 um of met4 and met5, and vdd reaches the right edge through a gap in the vss ring.
 
 ![Drawn macro](doc/filter_layout.png)
 
-The macro is 16% over the 0.30 mm2 area target. About 0.04 mm2 of that is empty space beside the bias block in the band under the channel, and the sections themselves are 0.258 mm2. Each section is 314.3 x 410.5 um, drawn by `layout/arrevo_section.py`. The MIM array sits in the middle, common-centroid between outp and outn, with input pairs A and B on either side. The loads and cascodes of both transconductors are in rows above it, interleaved A/B and p/n, and the tails, the degeneration segments, precharge switches, CMFB amplifier and local bias are in rows below. The bias block (225.4 x 88.1 um, `layout/arrevo_bias.py`) holds the NMOS and PMOS mirrors in one interdigitated row each, with every copy's centroid on the row's centre line and section 2's copies the mirror image of section 1's. The buffer (50.9 x 42.9 um, `layout/arrevo_buffer.py`) draws its p side on the right and its n side as the mirror image, each input pair as one interdigitated row with dummies at its ends, the tails beside the pairs and the mirrors and output MIMs above. It fits in the corner of section 2 that its output trunks reach, so it costs no area. The top level (`layout/arrevo_filter.py`) places the blocks and wires them with straight lines of its own. All four scripts use the kit's devices from `layout/devices.py`.
+The macro is 11% over the 0.30 mm2 area target. About 0.04 mm2 of that is empty space beside the bias block in the band under the channel, and the sections themselves are 0.244 mm2. Each section is 314.3 x 387.5 um (0.122 mm2, against 0.10 mm2 in the plan), drawn by `layout/arrevo_section.py`. The MIM bank sits in the middle, 11 columns of 4 units, with input pairs A and B on either side. Each column has its own bottom-plate strip: five columns of fixed units on vss, whose top plates alternate between outp and outn, and three columns each of switched outp and outn units on cswp and cswn, so that the fixed and the switched parts are each common-centroid between p and n. The bank switches and plate resets sit under pair A, and both plate buses run the same span under the bank between vss lines, so that cswp and cswn match to 0.03 fF in every coupling. The section's lower rows are still placed one block a tier, which is where the rest of the area goes. The loads and cascodes of both transconductors are in rows above it, interleaved A/B and p/n, and the tails, the degeneration segments, precharge switches, CMFB amplifier and local bias are in rows below. The bias block (225.4 x 88.1 um, `layout/arrevo_bias.py`) holds the NMOS and PMOS mirrors in one interdigitated row each, with every copy's centroid on the row's centre line and section 2's copies the mirror image of section 1's. The buffer (50.9 x 42.9 um, `layout/arrevo_buffer.py`) draws its p side on the right and its n side as the mirror image, each input pair as one interdigitated row with dummies at its ends, the tails beside the pairs and the mirrors and output MIMs above. It fits in the corner of section 2 that its output trunks reach, so it costs no area. The top level (`layout/arrevo_filter.py`) places the blocks and wires them with straight lines of its own. All four scripts use the kit's devices from `layout/devices.py`.
 
 ![Drawn integrator section](doc/section_layout.png)
 
@@ -99,7 +103,7 @@ make function    # builds the sequencer and the macro's GDS, and runs the whole 
 make test        # measurement-script and symbol tests (pytest) and the sequencer's Icarus testbench
 ```
 
-`make all` builds the sequencer for d_cosim, the GDS of the section, the bias block, the buffer and the whole macro (`build/gds/`), and the macro's LEF abstract (`build/lef/`). `make lef` copies a fresh LEF abstract over the committed one. `make flow` runs the stock OpenROAD flow on the sequencer. `make model-sweep` runs the model bench at each corner and the model's ripple sweep from 10 kHz to 10 MHz, and writes `doc/model_sweep.md` and its plot. `make datasheet-plots` reruns the benches behind the datasheet's curves and redraws them. `make sar-sweep` runs the SAR testbench at 2, 4, 8 and 16 MS/s at tt and writes `doc/sar_droop.md`. `make signoff` runs `signoff run signoff/arrevo.toml`, every row at every corner. CI runs `signoff run` on every configuration in `signoff/` (arrevo, bias, buffer, crossings, macro and section).
+`make all` builds the sequencer for d_cosim, the GDS of the section, the bias block, the buffer and the whole macro (`build/gds/`), and the macro's LEF abstract (`build/lef/`). `make lef` copies a fresh LEF abstract over the committed one. `make flow` runs the stock OpenROAD flow on the sequencer. `make model-sweep` runs the model bench at each corner and the model's ripple sweep from 10 kHz to 10 MHz, and writes `doc/model_sweep.md` and its plot. `make datasheet-plots` reruns the benches behind the datasheet's curves and redraws them. `make sar-sweep` runs the SAR testbench at 2, 4, 8 and 16 MS/s at tt and writes `doc/sar_droop.md`. `make signoff` runs `signoff run signoff/arrevo.toml`, every row at every corner. CI runs `signoff run` on every configuration in `signoff/` (arrevo, bias, buffer, crossings, macro, section and wide).
 
 ## Layout of the repository
 
@@ -113,5 +117,5 @@ make test        # measurement-script and symbol tests (pytest) and the sequence
 | model/ | real-number SystemVerilog model of the filter, its bench against the transistors, its ripple sweep and their fit and simulation helpers |
 | flow/ | stock OpenROAD flow script for the sequencer on sky130hd |
 | tools/, tests/ | measurement scripts and their tests; tests/faults/ holds the planted faults |
-| signoff/ | sign-off configurations (arrevo, bias, buffer, crossings, macro, section), the locked limits and corners, and the pending list |
+| signoff/ | sign-off configurations (arrevo, bias, buffer, crossings, macro, section, wide), the locked limits and corners, and the pending list |
 | doc/ | datasheet, design review, design notes, the model's ripple sweep and the plots |
