@@ -340,7 +340,7 @@ def draw_bw_driver(top, at, tracks, bias_left):
     n_cell, n_pins = devices.mos(layout, "nfet_01v8", DRIVER_N_W, DRIVER_N_L, 1, gate="top")
     p_cell, p_pins = devices.mos(layout, "pfet_01v8", DRIVER_P_W, DRIVER_P_L, 1, gate="bottom")
 
-    # devices, the left inverter mirrored so that both drains face the middle
+    # devices, the right inverter mirrored so that both drains face the middle
     right = pin_x - DRIVER_CLEAR
     width = max(n_pins["bbox"].width(), p_pins["bbox"].width())
     middles = [right - 1.5 * width - DRIVER_SPACE - devices.RING_GAP - devices.TAP_WIDTH,
