@@ -29,9 +29,12 @@ xpre rail pre_b pre bench_buffer
 xready rail ready_b ready bench_buffer
 .ends bench_sequencer
 
-* 8 MHz chip clock with 1 ns edges through 1 kOhm
-.subckt bench_clock clk
-vclk src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+* 8 MHz chip clock with 1 ns edges through 1 kOhm. It runs for `cycles` periods from t = 0 and
+* then rests low, as a gated chip clock does: the sequencer needs it only from a rising wake until
+* ready. Each edge costs the transient about 50 timepoints, so a clock left running made the
+* quiet part of a bench about eight times as long to simulate.
+.subckt bench_clock clk cycles=96
+vclk src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n {cycles})
 rclk src clk 1k
 cwclk clk 0 20f $ wire load estimate
 .ends bench_clock

@@ -9,7 +9,8 @@ xref refrail iref bench_iref
 vcm vcmsrc 0 0.9
 rcm vcmsrc vcm 1k
 
-xclk clk bench_clock
+* the clock runs 12 us, past ready at 8.75 us, then stops
+xclk clk bench_clock cycles=96
 vwake wakesrc 0 pulse(0 {vdd} 1u 2n 2n 100u 200u)
 rwake wakesrc wake 1k
 vrst rstsrc 0 {vdd}

@@ -10,8 +10,8 @@ xref refrail iref bench_iref
 vcm vcmsrc 0 0.9
 rcm vcmsrc vcm 1k
 
-* clock running, wake low
-xclk clk bench_clock
+* wake low; the clock runs 1 us, which the sleeping sequencer ignores, then stops
+xclk clk bench_clock cycles=8
 vwake wakesrc 0 0
 rwake wakesrc wake 1k
 vrst rstsrc 0 {vdd}

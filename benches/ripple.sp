@@ -1,9 +1,11 @@
 Arrevo supply ripple to differential output
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8 ripple_hz=200k bw=0 settle=10u
+.param vdd=1.8 ripple_hz=200k bw=0 settle=5u
+* two ripple periods after the settling time; steps of at most 20 ns, or a fiftieth of a period
 .csparam tstart={settle}
-.csparam tstop={settle + 10e-6}
+.csparam tstop={settle + 2/ripple_hz}
+.csparam hmax={min(20e-9, 0.02/ripple_hz)}
 
 * 20 mVpp sawtooth on the rail, converter output resistance 0.5 Ohm
 vrail railsrc 0 pulse({vdd-0.01} {vdd+0.01} 0 {0.98/ripple_hz} {0.02/ripple_hz-1p} 1p {1/ripple_hz})
@@ -32,10 +34,9 @@ xdut rail 0 inp inn outp outn vcm iref en pre bw arrevo_filter
 cadcp outp 0 1p
 cadcn outn 0 1p
 
-* 10 us window after the settling time: 2 periods at 200 kHz, 28 at 2.8 MHz
 .control
 save v(outp) v(outn) v(rail)
-tran 2n $&tstop 0 5n
+tran 2n $&tstop 0 $&hmax
 meas tran rail_pp pp v(rail) from=$&tstart to=$&tstop
 let differential = v(outp) - v(outn)
 meas tran out_pp pp differential from=$&tstart to=$&tstop

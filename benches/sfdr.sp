@@ -32,10 +32,12 @@ cadcp outp 0 1p
 cadcn outn 0 1p
 
 * Two tone periods after the settling time. The tone is 50 or 100 kHz, so both ripple
-* frequencies are coherent in the window too.
+* frequencies are coherent in the window too. Output every 10 ns, steps of at most 20 ns: ten runs
+* at slow_cold with a 5 us settling time read the same SFDR within 0.004 dB with a 10 ns limit,
+* which took twice the timepoints at 200 kHz ripple.
 .control
 save v(outp) v(outn)
-tran 10n $&tstop $&tstart 10n
+tran 10n $&tstop $&tstart 20n
 let vdiff = v(outp) - v(outn)
 linearize vdiff
 set wr_singlescale

@@ -35,7 +35,7 @@ RIPPLE_VPP = 0.02
 SETTLE_S = 40e-6
 RIPPLE_WINDOW_S = 10e-6
 
-# The model's running mean of vdd settles far slower than the transistors' 10 us before their
+# The model's running mean of vdd settles far slower than the transistors' 5 us before their
 # window, so the model's sawtooth window starts later.
 RIPPLE_SETTLE_S = 200e-6
 
