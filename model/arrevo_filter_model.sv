@@ -2,7 +2,9 @@
 // input against the output, section 2 is a lossy integrator, and the pair is advanced in discrete
 // time with a fixed step. Supply ripple enters both integrating nodes as a current that mismatch
 // lets through: a conductive part and a capacitive part, each scaled to the node's capacitance.
-// Precharge holds both nodes at zero (outputs at vcm), and en starts and stops the bias.
+// Precharge holds both nodes at zero (outputs at vcm), and en starts and stops the bias. bw selects
+// the 2 Mb/s figures. A change of bw while the bias runs without precharge is an error, because the
+// transistors' switched plates would carry their charge into the nodes; the model counts it.
 
 `timescale 1ns / 1ps
 
@@ -19,6 +21,15 @@ module arrevo_filter_model #(
     parameter real Ripple2PerS = 590.8,
     parameter real Ripple2Feed = 1.121e-5,
 
+    // bw = 1 figures, replaced at each corner by the model bench like those above
+    parameter real WideF0Hz = 757.88e3,
+    parameter real WideQ = 0.9209,
+    parameter real WidePassbandGain = 0.9739,
+    parameter real WideRipple1PerS = 716.0,
+    parameter real WideRipple1Feed = 0.0,
+    parameter real WideRipple2PerS = 1181.6,
+    parameter real WideRipple2Feed = 2.242e-5,
+
     parameter real BiasTauNs = 400.0,
     parameter real SupplyTauNs = 200000.0,
     parameter real ActiveCurrentA = 173.0e-6,
@@ -33,6 +44,7 @@ module arrevo_filter_model #(
     input  real  vcm,
     input  logic en,
     input  logic pre,
+    input  logic bw,
     output real  outp,
     output real  outn,
     output real  idd
@@ -44,6 +56,20 @@ module arrevo_filter_model #(
   // section rates, w0 = sqrt(w1 * w2) and Q = sqrt(w1 / w2)
   localparam real Omega1 = 2.0 * Pi * F0Hz * Q;
   localparam real Omega2 = 2.0 * Pi * F0Hz / Q;
+  localparam real WideOmega1 = 2.0 * Pi * WideF0Hz * WideQ;
+  localparam real WideOmega2 = 2.0 * Pi * WideF0Hz / WideQ;
+
+  // bw changes with the bias on and precharge released
+  int   mode_errors = 0;
+  logic bw_last;
+
+  always @(bw) begin
+    if (bw_last !== 1'bx && bw !== bw_last && en === 1'b1 && pre === 1'b0) begin
+      mode_errors++;
+      $error("arrevo_filter_model: bw changed to %b at %t without precharge", bw, $realtime);
+    end
+    bw_last = bw;
+  end
 
   real node1 = 0.0;
   real node2 = 0.0;
@@ -53,6 +79,10 @@ module arrevo_filter_model #(
   real supply_dev;
   real supply_slope;
   real input_diff;
+  real omega1;
+  real omega2;
+  real ripple1;
+  real ripple2;
   bit  started = 1'b0;
 
   always #(StepNs) begin
@@ -72,21 +102,32 @@ module arrevo_filter_model #(
     if (en) bias = bias + (1.0 - bias) * StepNs / BiasTauNs;
     else bias = 0.0;
 
-    input_diff = PassbandGain * (inp - inn);
+    if (bw) begin
+      input_diff = WidePassbandGain * (inp - inn);
+      omega1 = WideOmega1;
+      omega2 = WideOmega2;
+      ripple1 = WideRipple1PerS * supply_dev + WideRipple1Feed * supply_slope;
+      ripple2 = WideRipple2PerS * supply_dev + WideRipple2Feed * supply_slope;
+    end else begin
+      input_diff = PassbandGain * (inp - inn);
+      omega1 = Omega1;
+      omega2 = Omega2;
+      ripple1 = Ripple1PerS * supply_dev + Ripple1Feed * supply_slope;
+      ripple2 = Ripple2PerS * supply_dev + Ripple2Feed * supply_slope;
+    end
 
     if (pre) begin
       node1 = 0.0;
       node2 = 0.0;
     end else begin
-      node1 = node1 + Step * bias * (Omega1 * (input_diff - node2)
-                                     + Ripple1PerS * supply_dev + Ripple1Feed * supply_slope);
-      node2 = node2 + Step * bias * (Omega2 * (node1 - node2)
-                                     + Ripple2PerS * supply_dev + Ripple2Feed * supply_slope);
+      node1 = node1 + Step * bias * (omega1 * (input_diff - node2) + ripple1);
+      node2 = node2 + Step * bias * (omega2 * (node1 - node2) + ripple2);
     end
   end
 
-  assign outp = vcm + 0.5 * node2;
-  assign outn = vcm - 0.5 * node2;
+  // with the bias off the output buffer is off too, and its PMOS leakage takes the pins to vdd
+  assign outp = en ? vcm + 0.5 * node2 : vdd;
+  assign outn = en ? vcm - 0.5 * node2 : vdd;
   assign idd  = en ? ActiveCurrentA : LeakageCurrentA;
 
 endmodule

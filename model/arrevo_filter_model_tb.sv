@@ -23,6 +23,7 @@ module arrevo_filter_model_tb #(
   real vcm = CommonMode;
   logic en = 1'b1;
   logic pre = 1'b0;
+  logic bw = 1'b0;
   real outp;
   real outn;
   real idd;
@@ -44,6 +45,7 @@ module arrevo_filter_model_tb #(
       .vcm(vcm),
       .en(en),
       .pre(pre),
+      .bw(bw),
       .outp(outp),
       .outn(outn),
       .idd(idd)

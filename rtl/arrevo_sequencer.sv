@@ -1,10 +1,12 @@
 // Wake-up sequencer for the Arrevo filter, clocked by the 8 MHz chip clock.
-// A rising wake passes two synchroniser flip-flops and then asserts bias_en while precharge
-// still holds every integrator node at vcm. Precharge is released 16 cycles later, once every
-// bias line has settled, and ready rises after another 44, so ready comes on the 62nd clock
-// edge after wake (7.75 us).
+// A rising wake raises precharge at once, so every integrator node is pulled to vcm, and passes
+// two synchroniser flip-flops before it asserts bias_en. Precharge is released 16 cycles later,
+// once every bias line has settled, and ready rises after another 44, so ready comes on the 62nd
+// clock edge after wake (7.75 us).
 // A low wake clears every flip-flop asynchronously, as rst_n does, so the filter reaches sleep
 // even when the clock stops together with wake, and a wake that drops mid-sequence starts over.
+// Precharge is low in sleep: the nodes float up with no path to vcm, which would otherwise carry
+// the PMOS loads' leakage.
 
 `timescale 1ns / 1ps
 
@@ -24,6 +26,7 @@ module arrevo_sequencer (
 
   logic       clear_n;
   logic       wake_meta;
+  logic       released;
   logic [5:0] count;
 
   // Sleep is entered without a clock edge. The release of clear_n is asynchronous to clk, but only
@@ -51,12 +54,14 @@ module arrevo_sequencer (
   // Precharge release and ready
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      precharge <= 1'b1;
-      ready     <= 1'b0;
+      released <= 1'b0;
+      ready    <= 1'b0;
     end else begin
-      if (count == 6'(PrechargeCycles - 1)) precharge <= 1'b0;
+      if (count == 6'(PrechargeCycles - 1)) released <= 1'b1;
       if (count == 6'(ReadyCount - 1)) ready <= 1'b1;
     end
   end
+
+  assign precharge = clear_n & ~released;
 
 endmodule

@@ -107,6 +107,7 @@ module arrevo_sequencer_model_tb;
       .vcm (vcm),
       .en  (bias_en),
       .pre (precharge),
+      .bw  (1'b0),
       .outp(outp),
       .outn(outn),
       .idd (idd)
@@ -119,7 +120,7 @@ module arrevo_sequencer_model_tb;
   endfunction
 
   function automatic bit asleep();
-    return bias_en === 1'b0 && precharge === 1'b1 && ready === 1'b0;
+    return bias_en === 1'b0 && precharge === 1'b0 && ready === 1'b0;
   endfunction
 
   function automatic bit awake();
@@ -134,12 +135,15 @@ module arrevo_sequencer_model_tb;
     check(precharge === 1'b1 && ready === 1'b0, "precharge held and not ready as bias_en rises");
   end
 
+  // Precharge also falls on entering sleep, which is not a release
   always @(negedge precharge) begin
-    release_edge = clock_edges;
-    release_time = $realtime;
-    check(bias_en === 1'b1 && ready === 1'b0, "bias on and not ready at the precharge release");
-    check(magnitude(outp - vcm) < HeldErrorMax && magnitude(outn - vcm) < HeldErrorMax,
-          "outputs held at vcm until the precharge release");
+    if (wake === 1'b1 && rst_n === 1'b1) begin
+      release_edge = clock_edges;
+      release_time = $realtime;
+      check(bias_en === 1'b1 && ready === 1'b0, "bias on and not ready at the precharge release");
+      check(magnitude(outp - vcm) < HeldErrorMax && magnitude(outn - vcm) < HeldErrorMax,
+            "outputs held at vcm until the precharge release");
+    end
   end
 
   always @(posedge ready) begin
@@ -160,19 +164,20 @@ module arrevo_sequencer_model_tb;
     end
   end
 
-  // Sleep outputs, leakage current and outputs at vcm
+  // Sleep outputs, leakage current and undriven outputs at vdd
   task automatic check_sleep(input string name);
     check(asleep(), {name, ": outputs in sleep"});
     check(idd == LeakageCurrent, $sformatf("%s: supply current %0.3g A, leakage %0.3g A", name,
                                            idd, LeakageCurrent));
-    check(magnitude(outp - vcm) < HeldErrorMax && magnitude(outn - vcm) < HeldErrorMax,
-          {name, ": outputs held at vcm"});
+    check(outp == vdd && outn == vdd, {name, ": outputs undriven, at vdd"});
   endtask
 
-  // Rising wake a little after a clock edge
+  // Rising wake a little after a clock edge, and precharge with it
   task automatic raise_wake();
     @(posedge clk);
     #5 wake = 1'b1;
+    #1;
+    check(precharge === 1'b1 || rst_n !== 1'b1, "precharge rises with wake, without a clock edge");
   endtask
 
   // Edges from a start (rising wake or reset release) up to ready

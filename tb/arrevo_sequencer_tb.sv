@@ -37,13 +37,15 @@ module arrevo_sequencer_tb;
   `include "sequencer_harness.svh"
 
   function automatic bit asleep();
-    return bias_en === 1'b0 && precharge === 1'b1 && ready === 1'b0;
+    return bias_en === 1'b0 && precharge === 1'b0 && ready === 1'b0;
   endfunction
 
-  // Rising wake a little after a clock edge
+  // Rising wake a little after a clock edge, and precharge with it
   task automatic raise_wake();
     @(posedge clk);
     #5 wake = 1'b1;
+    #1;
+    check(precharge === 1'b1 || rst_n !== 1'b1, "precharge rises with wake, without a clock edge");
   endtask
 
   // Edges after wake at which each output changed, with any output that turned back
