@@ -76,7 +76,7 @@ The arrevo configuration plants four faults, each a patch applied to a copy: the
 
 `signoff run signoff/crossings.toml` runs the shortest benches at the crossings of the specification's ranges, with every block schematic so that the headroom testbench can read device margins. Its least drain-source margin over the saturated devices of both sections and the buffer, at rest and at both peaks of the SFDR tone, was 48.2 mV (a tail of section 1 at fs, 1.62 V, 85 C, against 40 mV), the common mode at ready at the pins was 5.18 mV at worst (ff, 1.98 V, -40 C), the CMFB loop kept 72.8 degrees at bw = 0 and 57.3 degrees at bw = 1, the buffer 62.7 degrees, and its wake and SFDR rows held with the margins given in the datasheet. It also runs the power-down bench at 85 C for ff, fs, sf, ss and tt at 1.62 and 1.98 V. The worst process is fs, at 63.4 nA (1.98 V). Its schematic lacks the floating plates' own capacitance and the nodes' wiring, which are a larger share of each node at bw = 1, so the bw = 1 cutoff at the crossings runs in the wide configuration instead.
 
-CI on a clean clone with 8 cores took 39.0 minutes and 251 core-minutes of user time at commit 2f47c78, over the 30 minutes and 150 core-minutes that it should keep to (signoff/pending says so). On this machine the arrevo configuration alone took 26.5 minutes and 153 core-minutes in a run of its own, with its buffer fault still rerunning its row at every corner, and the same ripple run of the single-bandwidth macro takes 38 s of CPU alone and 44 s with one other run beside it, so the machine's load moves these figures by tens of percent.
+CI on a clean clone with 8 cores took 24.0 minutes and 136 core-minutes of user time at commit bd8e9bd, within the 30 minutes and 150 core-minutes that it should keep to. At that commit the worst figure of every row was within 0.03 dB of its value at 2f47c78, and the cutoff, wake, power-down, noise and model figures were equal, so the figures above still cite 2f47c78. The benches' chip clock stops once the sequencer has no more use for it, the ripple window is two ripple periods after 5 us, and the SFDR transient takes steps of up to 20 ns; the design notes give the timepoints that each cost.
 
 ## Layout
 

@@ -8,6 +8,8 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **Measures on `v(outp,outn)` failed in the control block.** That form is only known to dot commands. The testbenches build the differential signal with `let` first and measure the vector.
 
+**CI took 39.0 minutes and 251 core-minutes, over its 30 minutes and 150 core-minutes.** Three things cost most of it. The benches' 8 MHz clock ran through every transient, and each of its 1 ns edges cost about 50 timepoints although nothing but the co-simulated sequencer sees it: the power-down bench took 8206 timepoints in 20 us with the clock and 1058 without it. The clock now runs for a set number of cycles (past ready) and then rests low, as a gated chip clock does. The ripple bench ran 10 us after 10 us of settling at steps of at most 5 ns. It now measures two ripple periods after 5 us, at steps of at most 20 ns or a fiftieth of a period, which read the same rejection within 0.1 dB on every seed at tt and slow_cold, lower where they differ (830 timepoints against 4094 at 200 kHz). A shorter settling time in the SFDR bench read up to 0.45 dB more SFDR, so it stays at 10 us, but its steps went from 10 to 20 ns, which read the same SFDR within 0.004 dB. A clean clone's CI at bd8e9bd took 24.0 minutes and 136 core-minutes, with every row's worst figure within 0.03 dB of before.
+
 **The supply sawtooth was a step.** `pulse()` with a zero pulse width and rise plus fall equal to the period held the top through the fall time and dropped 20 mV at the period boundary. The fall is now `0.02/ripple_hz - 1p` with a 1 ps pulse width, which gives the intended 2% linear reset.
 
 ## Sequencer
