@@ -7,8 +7,8 @@ Arrevo supply ripple to differential output
 .csparam tstop={settle + 2/ripple_hz}
 .csparam hmax={min(20e-9, 0.02/ripple_hz)}
 
-* 20 mVpp sawtooth on the rail, converter output resistance 0.5 Ohm
-vrail railsrc 0 pulse({vdd-0.01} {vdd+0.01} 0 {0.98/ripple_hz} {0.02/ripple_hz-1p} 1p {1/ripple_hz})
+* 20 mVpp sawtooth on the rail with a 2% reset, converter output resistance 0.5 Ohm
+vrail railsrc 0 pwl(0 {vdd-0.01} {0.98/ripple_hz} {vdd+0.01} {1/ripple_hz} {vdd-0.01}) r=0
 rrail railsrc rail 0.5
 vref refrail 0 {vdd}
 xref refrail iref bench_iref

@@ -5,7 +5,8 @@ Arrevo linearity with supply ripple present
 .csparam tstop={settle + 2/tone_hz}
 .csparam tstart={settle}
 
-vrail railsrc 0 pulse({vdd-0.01} {vdd+0.01} 0 {0.98/ripple_hz} {0.02/ripple_hz-1p} 1p {1/ripple_hz})
+* 20 mVpp sawtooth on the rail with a 2% reset, converter output resistance 0.5 Ohm
+vrail railsrc 0 pwl(0 {vdd-0.01} {0.98/ripple_hz} {vdd+0.01} {1/ripple_hz} {vdd-0.01}) r=0
 rrail railsrc rail 0.5
 vref refrail 0 {vdd}
 xref refrail iref bench_iref

@@ -81,7 +81,7 @@ def test_ripple_transient_deck_keeps_the_bench_measurement(cells):
     deck = model_bench.ripple_tran_deck(HEADER, cells, 9, 2.8e6)
     assert "meas tran out_pp pp differential from=$&tstart to=$&tstop" in deck
     assert ".csparam tstart={settle}" in deck and "settle=5u" in deck
-    assert "vrail railsrc 0 pulse(" in deck
+    assert "vrail railsrc 0 pwl(" in deck
     assert deck.rstrip().endswith(".param ripple_hz=2.8e+06\n.end")
     assert ".option seed=9" in deck
 

@@ -10,7 +10,7 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **CI took 39.0 minutes and 251 core-minutes, over its 30 minutes and 150 core-minutes.** Three things cost most of it. The benches' 8 MHz clock ran through every transient, and each of its 1 ns edges cost about 50 timepoints although nothing but the co-simulated sequencer sees it: the power-down bench took 8206 timepoints in 20 us with the clock and 1058 without it. The clock now runs for a set number of cycles (past ready) and then rests low, as a gated chip clock does. The ripple bench ran 10 us after 10 us of settling at steps of at most 5 ns. It now measures two ripple periods after 5 us, at steps of at most 20 ns or a fiftieth of a period, which read the same rejection within 0.1 dB on every seed at tt and slow_cold, lower where they differ (830 timepoints against 4094 at 200 kHz). A shorter settling time in the SFDR bench read up to 0.45 dB more SFDR, so it stays at 10 us, but its steps went from 10 to 20 ns, which read the same SFDR within 0.004 dB. A clean clone's CI at bd8e9bd took 24.0 minutes and 136 core-minutes, with every row's worst figure within 0.03 dB of before.
 
-**The supply sawtooth was a step.** `pulse()` with a zero pulse width and rise plus fall equal to the period held the top through the fall time and dropped 20 mV at the period boundary. The fall is now `0.02/ripple_hz - 1p` with a 1 ps pulse width, which gives the intended 2% linear reset.
+**The supply sawtooth was a step.** `pulse()` with a zero pulse width and rise plus fall equal to the period held the top through the fall time and dropped 20 mV at the period boundary. The fall became `0.02/ripple_hz - 1p` with a 1 ps pulse width, which gives the intended 2% linear reset. That 1 ps corner later showed up as a cost: after each breakpoint ngspice restarts at a tenth of the gap to the next one, so every period began with a 0.1 ps step. A repeating PWL (`r=0`) draws the same sawtooth within 3 uV with two corners a period, and an SFDR run with 2.8 MHz ripple read the same SFDR in 3645 timepoints instead of 6025.
 
 ## Sequencer
 
