@@ -184,27 +184,58 @@ def test_missing_file_fails(tmp_path, run_tool):
     assert result.failed_cleanly(), result.stderr
 
 
+def sweep_folder(out, name, sampled, droop, static=-1.378244448):
+    folder = out / "spec" / "sar" / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"No. of Data Rows : 1\nac_gain_db = {static:.9e}\n")
+    (folder / "post.log").write_text(f"sampled_gain_db = {sampled}\ndroop_db = {abs(droop)}\n"
+                                     f"droop_signed_db = {droop}\n")
+
+
 def test_sweep_table(tmp_path, run_tool):
+    narrow, wide = tmp_path / "narrow", tmp_path / "wide"
     for name, sampled, droop in [("tt_fs_2000000.0", -1.75, 0.37), ("tt_fs_16000000.0", -5.15, 3.77),
                                  ("tt_fs_2000000.0_temp_85", -1.0, 0.0)]:
-        folder = tmp_path / "spec" / "sar" / name
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text("No. of Data Rows : 1\nac_gain_db = -1.378244448e+00\n")
-        (folder / "post.log").write_text(f"sampled_gain_db = {sampled}\ndroop_db = {abs(droop)}\n"
-                                         f"droop_signed_db = {droop}\n")
+        sweep_folder(narrow, name, sampled, droop)
+    for name, sampled, droop in [("tt_bw_1_fs_2000000.0_settle_3.75e-06_tone_hz_800000.0", -4.2, 1.25),
+                                 ("tt_bw_1_fs_16000000.0_settle_3.75e-06_tone_hz_800000.0", -3.1, 0.15)]:
+        sweep_folder(wide, name, sampled, droop, static=-2.95)
     table = tmp_path / "sar_droop.md"
-    result = run_tool("sar_sweep.py", tmp_path, table, "--rates", "16e6,2e6",
+    result = run_tool("sar_sweep.py", narrow, wide, table, "--rates", "16e6,2e6",
                       "--label", "commit abc1234, run on 2026-01-01")
     assert result.code == 0, result.stderr
     text = table.read_text()
-    assert "| 2 MS/s | -1.38 dB | -1.75 dB | 0.37 dB |" in text
+    assert "| 2 MS/s | -1.38 dB | -1.75 dB | 0.37 dB | -2.95 dB | -4.20 dB | 1.25 dB |" in text
+    assert "| 16 MS/s | -1.38 dB | -5.15 dB | 3.77 dB | -2.95 dB | -3.10 dB | 0.15 dB |" in text
     assert text.index("| 2 MS/s") < text.index("| 16 MS/s")
     assert "commit abc1234" in text
 
 
-def test_sweep_table_without_runs_fails(tmp_path, run_tool):
-    result = run_tool("sar_sweep.py", tmp_path, tmp_path / "sar_droop.md", "--rates", "2e6",
+def test_sweep_table_with_a_mode_missing_fails(tmp_path, run_tool):
+    narrow, wide = tmp_path / "narrow", tmp_path / "wide"
+    sweep_folder(narrow, "tt_fs_2000000.0", -1.75, 0.37)
+    sweep_folder(wide, "tt_bw_1_fs_4000000.0_tone_hz_800000.0", -4.2, 1.25)
+    result = run_tool("sar_sweep.py", narrow, wide, tmp_path / "sar_droop.md", "--rates", "2e6",
                       "--label", "x")
+    assert result.failed_cleanly(), result.stderr
+    assert "fs = 2e+06" in result.stderr
+    assert not (tmp_path / "sar_droop.md").exists()
+
+
+def test_sweep_table_with_two_runs_at_one_rate_fails(tmp_path, run_tool):
+    narrow, wide = tmp_path / "narrow", tmp_path / "wide"
+    sweep_folder(narrow, "tt_fs_2000000.0", -1.75, 0.37)
+    sweep_folder(narrow, "tt_bw_0_fs_2000000.0", -1.8, 0.4)
+    sweep_folder(wide, "tt_bw_1_fs_2000000.0", -4.2, 1.25)
+    result = run_tool("sar_sweep.py", narrow, wide, tmp_path / "sar_droop.md", "--rates", "2e6",
+                      "--label", "x")
+    assert result.failed_cleanly(), result.stderr
+    assert "two runs" in result.stderr
+
+
+def test_sweep_table_without_runs_fails(tmp_path, run_tool):
+    result = run_tool("sar_sweep.py", tmp_path / "narrow", tmp_path / "wide", tmp_path / "sar_droop.md",
+                      "--rates", "2e6", "--label", "x")
     assert result.failed_cleanly(), result.stderr
     assert "fs = 2e+06" in result.stderr
     assert not (tmp_path / "sar_droop.md").exists()

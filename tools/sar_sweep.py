@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Table of SAR sampling droop against sample rate from a `signoff sim sar --at fs=...` run."""
+"""Table of SAR sampling droop against sample rate in both bandwidths, from two `signoff sim sar --at fs=...` runs."""
 
 import argparse
 import os
@@ -23,17 +23,18 @@ PAGE = """\
 The SAR ADC that reads outp and outn connects a 1 pF sampling capacitor to each output for the first half
 of every sample period (track) and returns it to its own 0.9 V common mode for the second half, so every
 sample takes charge from the filter. The sar testbench places that front end, built from kit transmission
-gates and MIM capacitors, on the extracted macro. It takes the ac gain at 400 kHz into a static 1 pF on
-each output, then drives a 400 kHz tone of 200 mVpp differential and fits a sine to the capacitor voltage
+gates and MIM capacitors, on the extracted macro. It takes the ac gain of a tone into a static 1 pF on
+each output, then drives the tone at 200 mVpp differential and fits a sine to the capacitor voltage
 held at the end of each track phase. Droop is the static gain less the sampled gain, so a positive droop
-means the ADC sees a smaller tone.
+means the ADC sees a smaller tone. The tone is 400 kHz at bw = 0 and 800 kHz at bw = 1, near each
+mode's cutoff.
 
-| Sample rate | Static gain | Sampled gain | Droop |
-|---|---|---|---|
+| Sample rate | bw = 0 static gain | sampled gain | droop | bw = 1 static gain | sampled gain | droop |
+|---|---|---|---|---|---|---|
 {rows}
 
 The figures come from the extracted macro at the typical corner ({label}).
-The row sar_droop holds the droop to at most 0.2 dB at 16 MS/s.
+The rows sar_droop and wide_sar_droop hold the droop to at most 0.2 dB at 16 MS/s.
 """
 
 
@@ -49,11 +50,17 @@ def printed(path, name):
 def sweep_rows(out, rates):
     """Figures of every run at the corner's own temperature, one for each rate in `rates`."""
     found = {}
-    for folder in (out / "spec" / "sar").glob("*_fs_*"):
-        # runs at a row's own temperature have a suffix and are left out
-        match = re.fullmatch(r"[a-z_]+?_fs_([0-9.e+]+)", folder.name)
-        if match:
-            found[float(match[1])] = folder
+    for folder in sorted((out / "spec" / "sar").glob("*_fs_*")):
+        # runs at a row's own temperature are left out
+        if "_temp_" in folder.name:
+            continue
+        match = re.search(r"_fs_([0-9.e+]+)(?:_|$)", folder.name)
+        if not match:
+            continue
+        rate = float(match[1])
+        if rate in found:
+            raise SweepError(f"{out}: two runs at fs = {rate:g} ({found[rate].name}, {folder.name})")
+        found[rate] = folder
 
     rows = []
     for rate in rates:
@@ -76,7 +83,8 @@ def rate_list(text):
 
 def main(argv=None):
     parser = spectrum.Parser(prog="sar_sweep.py", description=__doc__)
-    parser.add_argument("out", type=pathlib.Path, help="--out folder of the signoff sim run")
+    parser.add_argument("narrow", type=pathlib.Path, help="--out folder of the run at bw = 0")
+    parser.add_argument("wide", type=pathlib.Path, help="--out folder of the run at bw = 1")
     parser.add_argument("table", type=pathlib.Path, help="markdown page to write")
     parser.add_argument("--rates", type=rate_list, required=True, metavar="FS,FS",
                         help="sample rates of the sweep, with commas between them")
@@ -84,12 +92,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        rows = sweep_rows(arguments.out, arguments.rates)
+        narrow = sweep_rows(arguments.narrow, arguments.rates)
+        wide = sweep_rows(arguments.wide, arguments.rates)
     except SweepError as error:
         print(f"{parser.prog}: error: {error}", file=sys.stderr)
         return 1
-    lines = [f"| {rate / 1e6:g} MS/s | {static:.2f} dB | {sampled:.2f} dB | {droop:.2f} dB |"
-             for rate, static, sampled, droop in rows]
+    lines = []
+    for (rate, *first), (_, *second) in zip(narrow, wide):
+        cells = " | ".join(f"{value:.2f} dB" for value in first + second)
+        lines.append(f"| {rate / 1e6:g} MS/s | {cells} |")
     arguments.table.write_text(PAGE.format(rows="\n".join(lines), label=arguments.label), encoding="ascii")
     return 0
 
