@@ -13,19 +13,20 @@ xi1 in 0 0 rail rail mid sky130_fd_sc_hd__inv_1
 xi2 mid 0 0 rail rail out sky130_fd_sc_hd__inv_1
 .ends bench_buffer
 
-* wake-up sequencer in Icarus through d_cosim. The bridges switch between 0
-* and the corner's vdd, since a fixed 1.8 V high level makes the kit
+* wake-up and mode sequencer in Icarus through d_cosim. The bridges switch
+* between 0 and the corner's vdd, since a fixed 1.8 V high level makes the kit
 * inverters leak at the fast corner. The first port of a vector is its MSB.
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model seq_out dac_bridge(out_low=0 out_high={vdd})
 
-.subckt bench_sequencer rail clk wake rst_n en pre ready
-aseq_in [wake rst_n clk] [wake_d rst_n_d clk_d] seq_in
-aseq [wake_d rst_n_d clk_d] [ready_d pre_d en_d] seq
-aseq_out [ready_d pre_d en_d] [ready_b pre_b en_b] seq_out
+.subckt bench_sequencer rail clk wake wide rst_n en pre bw ready
+aseq_in [wide wake rst_n clk] [wide_d wake_d rst_n_d clk_d] seq_in
+aseq [wide_d wake_d rst_n_d clk_d] [bw_d ready_d pre_d en_d] seq
+aseq_out [bw_d ready_d pre_d en_d] [bw_b ready_b pre_b en_b] seq_out
 xen rail en_b en bench_buffer
 xpre rail pre_b pre bench_buffer
+xbw rail bw_b bw bench_buffer
 xready rail ready_b ready bench_buffer
 .ends bench_sequencer
 

@@ -16,11 +16,12 @@ vwake wakesrc 0 0
 rwake wakesrc wake 1k
 vrst rstsrc 0 {vdd}
 rrst rstsrc rst_n 1k
-xseq rail clk wake rst_n en pre ready bench_sequencer
 
-* bandwidth select through a kit buffer: bw = 0 is the specification's mode, 1 the 2 Mb/s mode
-vbw bwset 0 {bw*vdd}
-xbw rail bwset bw bench_buffer
+* mode request: bw = 0 is the specification's mode, 1 the 2 Mb/s mode. The sequencer
+* applies it to the filter's bw pin through a kit buffer.
+vwide widesrc 0 {bw*vdd}
+rwide widesrc wide 1k
+xseq rail clk wake wide rst_n en pre bw ready bench_sequencer
 
 vip sp 0 0.9
 vin sn 0 0.9

@@ -5,11 +5,13 @@ module arrevo_sequencer_model_tb;
 
   localparam real Period = 125.0;
 
-  // Slowest cutoff the specification allows. With Q = 1 the -3 dB point lies at f0 times the
-  // square root of the golden ratio (1.27202), so 0.35 MHz at -3 dB is f0 = 0.275 MHz. A typical
-  // model settles fast enough to hide a ready count that is too short.
+  // Slowest cutoff the specification allows in each mode. With Q = 1 the -3 dB point lies at f0
+  // times the square root of the golden ratio (1.27202), so 0.35 MHz at -3 dB is f0 = 0.275 MHz.
+  // A typical model settles fast enough to hide a ready count that is too short.
   localparam real CutoffHz = 0.35e6;
   localparam real F0Hz = CutoffHz / 1.27202;
+  localparam real WideCutoffHz = 0.70e6;
+  localparam real WideF0Hz = WideCutoffHz / 1.27202;
 
   // Bias start-up at the limit of the wake budget, within 2% 2 us after bias_en
   localparam real BiasTauNs = 2000.0 / $ln(50.0);
@@ -43,9 +45,11 @@ module arrevo_sequencer_model_tb;
   logic clock_enable = 1'b1;
   logic rst_n;
   logic wake;
+  logic wide;
   logic bias_en;
   logic precharge;
   logic ready;
+  logic bw;
 
   real vdd = Supply;
   real vcm = CommonMode;
@@ -88,18 +92,23 @@ module arrevo_sequencer_model_tb;
       .clk      (clk),
       .rst_n    (rst_n),
       .wake     (wake),
+      .wide     (wide),
       .bias_en  (bias_en),
       .precharge(precharge),
-      .ready    (ready)
+      .ready    (ready),
+      .bw       (bw)
   );
 
   arrevo_filter_model #(
-      .F0Hz           (F0Hz),
-      .Q              (1.0),
-      .PassbandGain   (1.0),
-      .BiasTauNs      (BiasTauNs),
-      .ActiveCurrentA (ActiveCurrent),
-      .LeakageCurrentA(LeakageCurrent)
+      .F0Hz            (F0Hz),
+      .Q               (1.0),
+      .PassbandGain    (1.0),
+      .WideF0Hz        (WideF0Hz),
+      .WideQ           (1.0),
+      .WidePassbandGain(1.0),
+      .BiasTauNs       (BiasTauNs),
+      .ActiveCurrentA  (ActiveCurrent),
+      .LeakageCurrentA (LeakageCurrent)
   ) filter (
       .vdd (vdd),
       .inp (inp),
@@ -107,7 +116,7 @@ module arrevo_sequencer_model_tb;
       .vcm (vcm),
       .en  (bias_en),
       .pre (precharge),
-      .bw  (1'b0),
+      .bw  (bw),
       .outp(outp),
       .outn(outn),
       .idd (idd)
@@ -120,11 +129,11 @@ module arrevo_sequencer_model_tb;
   endfunction
 
   function automatic bit asleep();
-    return bias_en === 1'b0 && precharge === 1'b0 && ready === 1'b0;
+    return bias_en === 1'b0 && precharge === 1'b0 && ready === 1'b0 && bw === wide;
   endfunction
 
   function automatic bit awake();
-    return bias_en === 1'b1 && precharge === 1'b0 && ready === 1'b1;
+    return bias_en === 1'b1 && precharge === 1'b0 && ready === 1'b1 && bw === wide;
   endfunction
 
   // Order of the outputs
@@ -155,7 +164,7 @@ module arrevo_sequencer_model_tb;
   end
 
   // Awake outputs hold, and the differential output is followed from ready on
-  always @(bias_en or precharge or ready) if (awake_hold && !awake()) hold_breaks++;
+  always @(bias_en or precharge or ready or bw) if (awake_hold && !awake()) hold_breaks++;
 
   always @(outp or outn) begin
     if (awake_hold) begin
@@ -226,6 +235,53 @@ module arrevo_sequencer_model_tb;
                       name, bias_edge - start_edges, release_edge - start_edges,
                       ready_edge - start_edges, first_bias, first_release, first_ready));
     end
+  endtask
+
+  // Toggle wide a little after a clock edge. Ready drops before any edge.
+  task automatic toggle_wide(input string name);
+    int edges_before;
+    @(posedge clk);
+    #5;
+    edges_before = clock_edges;
+    wide = ~wide;
+    #1;
+    check(ready === 1'b0 && clock_edges == edges_before,
+          {name, ": ready drops without a clock edge"});
+  endtask
+
+  // From the last change of wide up to ready. The bench's monitors hold bw under precharge and
+  // ready within 62 edges, so this adds the order of events, the time and the model's own count.
+  task automatic follow_change(input string name, input bit clock_ran = 1'b1,
+                               input int bias_rises_expected = 0);
+    realtime start_time = $realtime;
+    int start_edges = clock_edges;
+    int rises_before = bias_rises;
+    int errors_before = filter.mode_errors;
+    int edge_index = 0;
+
+    while (ready !== 1'b1 && edge_index < EdgeLimit) begin
+      @(posedge clk);
+      #1;
+      edge_index++;
+    end
+
+    check(ready === 1'b1 && ready_time > start_time, {name, ": ready rises"});
+    check(ready_edge - start_edges <= ReadyEdgesMax,
+          $sformatf("%s: ready on edge %0d after the change, at most %0d", name,
+                    ready_edge - start_edges, ReadyEdgesMax));
+    if (clock_ran)
+      check(ready_time - start_time <= ReadyBudget,
+            $sformatf("%s: ready %0.3f us after the change, budget 8 us", name,
+                      (ready_time - start_time) / 1000.0));
+    check(release_time > start_time && ready_time > release_time,
+          {name, ": precharge released after the change, then ready"});
+    check(bw === wide, {name, ": bw applied"});
+    check(bias_rises == rises_before + bias_rises_expected, {name, ": bias_en held"});
+    check(filter.mode_errors == errors_before,
+          $sformatf("%s: %0d bw changes without precharge in the model", name,
+                    filter.mode_errors - errors_before));
+    check(ready_idd == ActiveCurrent, $sformatf("%s: supply current %0.3g A at ready", name,
+                                                ready_idd));
   endtask
 
   // Settled value long after ready against the value at ready
@@ -306,6 +362,7 @@ module arrevo_sequencer_model_tb;
     // Reset
     rst_n = 1'b0;
     wake = 1'b0;
+    wide = 1'b0;
     #1;
     check(asleep() && clock_edges == 0, "reset: sleep without a clock edge");
     armed = 1'b1;
@@ -397,6 +454,152 @@ module arrevo_sequencer_model_tb;
     check_sleep("wake falls with no clock, held");
     clock_enable = 1'b1;
 
+    // Mode changes, with the model at the slowest cutoff of each mode
+
+    // bw follows wide in sleep, with the clock running and stopped
+    wide = 1'b1;
+    #1;
+    check_sleep("sleep, wide rises");
+    @(posedge clk);
+    clock_enable = 1'b0;
+    #500 wide = 1'b0;
+    #1;
+    check_sleep("sleep with no clock, wide falls");
+    #500 wide = 1'b1;
+    #1;
+    check_sleep("sleep with no clock, wide rises");
+    clock_enable = 1'b1;
+
+    // Wake with wide high
+    raise_wake();
+    follow("wake with wide high");
+    settle("wake with wide high");
+
+    // Change while ready, both ways
+    toggle_wide("narrow while ready");
+    follow_change("narrow while ready");
+    settle("narrow while ready");
+    toggle_wide("wide while ready");
+    follow_change("wide while ready");
+    settle("wide while ready");
+
+    // Change with the clock stopped after ready
+    @(posedge clk);
+    #30 clock_enable = 1'b0;
+    edges_before = clock_edges;
+    #1000 wide = ~wide;
+    #1;
+    check(ready === 1'b0 && bw !== wide && precharge === 1'b0 && bias_en === 1'b1,
+          "clock stopped, change: ready drops with no edge, bw holds");
+    #4000;
+    check(clock_edges == edges_before && ready === 1'b0 && bw !== wide,
+          "clock stopped, change: bw held until the clock runs");
+    check(magnitude(outp - outn - InputDiff) <= DiffErrorMax,
+          "clock stopped, change: output holds its value");
+    clock_enable = 1'b1;
+    follow_change("clock stopped, change", 1'b0);
+    settle("clock stopped, change");
+
+    // Change during the precharge of a change, back again
+    toggle_wide("change before a reversal");
+    repeat (5) @(posedge clk);
+    toggle_wide("reversal during precharge");
+    follow_change("reversal during precharge");
+    settle("reversal during precharge");
+
+    // Change during the settling of a change
+    toggle_wide("change before a second change");
+    repeat (30) @(posedge clk);
+    check(precharge === 1'b0 && ready === 1'b0, "settling under way before the second change");
+    toggle_wide("change during settling");
+    follow_change("change during settling");
+    settle("change during settling");
+
+    // Changes during a wake: in its precharge, in its settling, before its first edge
+    drop_wake("sleep before changes in a wake", ClockRuns);
+    raise_wake();
+    repeat (9) @(posedge clk);
+    toggle_wide("change during the wake's precharge");
+    follow_change("change during the wake's precharge");
+    settle("change during the wake's precharge");
+    drop_wake("sleep before a change in the wake's settling", ClockRuns);
+    raise_wake();
+    repeat (45) @(posedge clk);
+    toggle_wide("change during the wake's settling");
+    follow_change("change during the wake's settling");
+    settle("change during the wake's settling");
+    drop_wake("sleep before a change with wake", ClockRuns);
+    raise_wake();
+    #20 wide = ~wide;
+    follow_change("change before the first edge of a wake", 1'b1, 1);
+    settle("change before the first edge of a wake");
+
+    // Wake falls during a change: before the synchroniser acts, with precharge up before bw
+    // moves, and after bw moved with the clock stopping
+    toggle_wide("change before a fall");
+    drop_wake("fall before the change is seen", ClockRuns);
+    raise_wake();
+    follow("wake after a fall in a change");
+    settle("wake after a fall in a change");
+    toggle_wide("change before a fall under precharge");
+    repeat (2) @(posedge clk);
+    #1;
+    check(precharge === 1'b1 && bw !== wide, "precharge up and bw not yet applied");
+    #30 wake = 1'b0;
+    #1;
+    check(asleep(), "fall under precharge before bw moves: sleep without a clock edge");
+    #(SleepTime);
+    check_sleep("fall under precharge before bw moves");
+    raise_wake();
+    follow("wake after a fall under precharge");
+    settle("wake after a fall under precharge");
+    toggle_wide("change before a fall after bw moved");
+    repeat (5) @(posedge clk);
+    drop_wake("fall after bw moved, clock stops with wake", ClockStopsWithWake);
+    raise_wake();
+    follow("wake after a fall after bw moved");
+    settle("wake after a fall after bw moved");
+
+    // Wide pulses shorter than a cycle, between edges and across one edge
+    @(posedge clk);
+    #20 wide = ~wide;
+    #1;
+    check(ready === 1'b0, "short pulse between edges: ready drops");
+    #60 wide = ~wide;
+    #1;
+    check(awake(), "short pulse between edges: ready back, bw held");
+    settle("short pulse between edges");
+    @(posedge clk);
+    #100 wide = ~wide;
+    #1;
+    check(ready === 1'b0, "short pulse across an edge: ready drops");
+    @(posedge clk);
+    #20 wide = ~wide;
+    @(posedge clk);
+    #1;
+    check(precharge === 1'b1 && ready === 1'b0 && bw === wide,
+          "short pulse across an edge: precharge up and ready low, bw held");
+    follow_change("short pulse across an edge");
+    settle("short pulse across an edge");
+
+    // Reset during a change, released into a wake in the new mode
+    toggle_wide("change before a reset");
+    repeat (2) @(posedge clk);
+    #30 rst_n = 1'b0;
+    #1;
+    check(asleep(), "reset during a change: sleep without a clock edge");
+    #4;
+    check_sleep("reset during a change");
+    repeat (10) @(posedge clk);
+    #1;
+    check_sleep("reset held during a change");
+    @(posedge clk);
+    #5 rst_n = 1'b1;
+    follow("reset release after a change");
+    settle("reset release after a change");
+    drop_wake("sleep after the mode changes", ClockRuns);
+    wide = 1'b0;
+
     // Reset while awake, held with wake high, released into a wake
     raise_wake();
     follow("wake before reset");
@@ -416,6 +619,8 @@ module arrevo_sequencer_model_tb;
     drop_wake("sleep at the end", ClockRuns);
 
     // Summary
+    check(filter.mode_errors == 0, $sformatf("%0d bw changes without precharge in the model",
+                                             filter.mode_errors));
     check(unknown_outputs == 0, "no unknown output after reset");
     $display("%0d checks passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
