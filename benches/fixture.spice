@@ -32,10 +32,11 @@ xready rail ready_b ready bench_buffer
 
 * 8 MHz chip clock with 1 ns edges through 1 kOhm. It runs for `cycles` periods from t = 0 and
 * then rests low, as a gated chip clock does: the sequencer needs it only from a rising wake until
-* ready. Each edge costs the transient about 50 timepoints, so a clock left running made the
-* quiet part of a bench about eight times as long to simulate.
+* ready. Each period costs the transient about 28 timepoints, so a clock left running made the
+* quiet part of a bench several times as long to simulate. The node has no capacitor of its own:
+* nothing but the co-simulated sequencer reads it, and a 20 fF wire load with the 1 kOhm made a
+* 20 ps time constant that nearly doubled the timepoints of every period.
 .subckt bench_clock clk cycles=96
 vclk src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n {cycles})
 rclk src clk 1k
-cwclk clk 0 20f $ wire load estimate
 .ends bench_clock
