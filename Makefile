@@ -70,6 +70,7 @@ datasheet-plots: all
 	  signoff sim $(CONFIG) ac --corner $$corner --at bw=1 --out $(PLOT_RUNS)/ac_$${corner}_bw1 || exit 1; \
 	done
 	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
+	signoff sim signoff/wide.toml mode --corner slow_cold --out $(PLOT_RUNS)/mode_slow_cold
 	signoff sim $(CONFIG) sfdr --corner slow_cold --out $(PLOT_RUNS)/sfdr_slow_cold
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/arrevo_section.gds $(PLOT_RUNS)/section_layout_raw.png 700
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/arrevo_filter.gds $(PLOT_RUNS)/filter_layout_raw.png 900

@@ -93,6 +93,37 @@ def wake(pyplot, runs, corner, temperature, label, out):
     figure.savefig(os.path.join(out, "wake.png"), dpi=110)
 
 
+def mode(pyplot, runs, corner, temperature, label, out):
+    path = os.path.join(runs, f"mode_{corner}", "spec", "mode", f"{corner}_temp_{temperature}",
+                        "mode_wave.txt")
+    names, data = read_table(path, 7)
+    time = data[:, 0] * 1e6
+    column = {name: index for index, name in enumerate(names)}
+    for name in ("v(wide)", "v(pre)", "v(bw)", "v(ready)", "v(outp)", "v(outn)", "v(vcm)"):
+        if name not in column:
+            raise PlotError(f"{path}: no column {name}")
+    figure, (logic, analog) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
+                                              gridspec_kw={"height_ratios": [1, 2]})
+    for offset, name in enumerate(("v(wide)", "v(pre)", "v(bw)", "v(ready)")):
+        trace = data[:, column[name]]
+        logic.plot(time, trace / max(np.max(trace), 1e-3) * 0.8 + 1.2 * (3 - offset), linewidth=1.0)
+        logic.text(-0.4, 1.2 * (3 - offset) + 0.3, name[2:-1], fontsize=7, ha="right")
+    logic.set_yticks([])
+    common = (data[:, column["v(outp)"]] + data[:, column["v(outn)"]]) / 2
+    analog.plot(time, data[:, column["v(outp)"]], linewidth=1.0, label="outp")
+    analog.plot(time, data[:, column["v(outn)"]], linewidth=1.0, label="outn")
+    analog.plot(time, common, linewidth=0.8, label="common mode")
+    analog.plot(time, data[:, column["v(vcm)"]], ":", color="0.4", linewidth=0.8, label="vcm pin")
+    analog.set_xlabel("time (us)")
+    analog.set_ylabel("V")
+    analog.set_xlim(0, time[-1])
+    analog.grid(True, linewidth=0.3)
+    analog.legend(fontsize=7)
+    footer(figure, label)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(os.path.join(out, "mode.png"), dpi=110)
+
+
 def sfdr_spectrum(pyplot, runs, corner, tone, periods, label, out):
     # worst sample at 200 kHz ripple
     pattern = os.path.join(runs, f"sfdr_{corner}", "spec", "sfdr", f"{corner}_ripple_hz_200000*")
@@ -164,6 +195,8 @@ def main(argv=None):
                   f"extracted macro; {arguments.label}", arguments.out)
         wake(pyplot, arguments.runs, "slow_cold", 85, f"signoff sim wake at slow_cold, 85 C, "
              f"extracted macro; {arguments.label}", arguments.out)
+        mode(pyplot, arguments.runs, "slow_cold", 85, f"signoff sim mode (wide configuration) at slow_cold, "
+             f"85 C, extracted macro; {arguments.label}", arguments.out)
         sfdr_spectrum(pyplot, arguments.runs, "slow_cold", 50e3, 2, f"signoff sim sfdr at slow_cold, "
                       f"extracted macro; {arguments.label}", arguments.out)
         for cell in ("section", "filter"):
