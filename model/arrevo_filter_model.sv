@@ -2,6 +2,9 @@
 // input against the output, section 2 is a lossy integrator, and the pair is advanced in discrete
 // time with a fixed step. Supply ripple enters both integrating nodes as a current that mismatch
 // lets through: a conductive part and a capacitive part, each scaled to the node's capacitance.
+// The ripple terms are fitted on or above the largest transfer of ten mismatch seeds, so the model
+// reads at most the worst seed's rejection of a sine up to 10 MHz, and its sawtooth at 200 kHz and
+// 2.8 MHz is checked against the worst seed's transient.
 // Precharge holds both nodes at zero (outputs at vcm), and en starts and stops the bias. bw selects
 // the 2 Mb/s figures. A change of bw while the bias runs without precharge is an error, because the
 // transistors' switched plates would carry their charge into the nodes; the model counts it.
@@ -9,31 +12,33 @@
 `timescale 1ns / 1ps
 
 module arrevo_filter_model #(
-    // typical design values: the model bench's figures for the extracted filter at tt and 27 C.
-    // The bench replaces them at each corner.
-    parameter real F0Hz = 378.94e3,
-    parameter real Q = 0.9209,
-    parameter real PassbandGain = 0.9739,
+    // Typical values of the whole extracted macro at tt and 27 C: the model bench in each mode
+    // (signoff sim with signoff/arrevo.toml and signoff/wide.toml, bench model), and the active and
+    // powerdown benches at tt for the currents. The bench replaces the filter and ripple figures at
+    // each corner. BiasTauNs is an estimate of the bias start-up, which no bench fits.
+    parameter real F0Hz = 383.86e3,
+    parameter real Q = 0.91903,
+    parameter real PassbandGain = 0.97392,
 
     // ripple path: dv1/dt gets Ripple1PerS * dvdd + Ripple1Feed * d(dvdd)/dt, and likewise node 2
-    parameter real Ripple1PerS = 358.0,
+    parameter real Ripple1PerS = 845.18,
     parameter real Ripple1Feed = 0.0,
-    parameter real Ripple2PerS = 590.8,
-    parameter real Ripple2Feed = 1.121e-5,
+    parameter real Ripple2PerS = 1300.2,
+    parameter real Ripple2Feed = 3.6157e-4,
 
-    // bw = 1 figures, replaced at each corner by the model bench like those above
-    parameter real WideF0Hz = 757.88e3,
-    parameter real WideQ = 0.9209,
-    parameter real WidePassbandGain = 0.9739,
-    parameter real WideRipple1PerS = 716.0,
+    // bw = 1 figures
+    parameter real WideF0Hz = 787.14e3,
+    parameter real WideQ = 0.88418,
+    parameter real WidePassbandGain = 0.97392,
+    parameter real WideRipple1PerS = 1908.8,
     parameter real WideRipple1Feed = 0.0,
-    parameter real WideRipple2PerS = 1181.6,
-    parameter real WideRipple2Feed = 2.242e-5,
+    parameter real WideRipple2PerS = 3217.9,
+    parameter real WideRipple2Feed = 3.8364e-4,
 
     parameter real BiasTauNs = 400.0,
     parameter real SupplyTauNs = 200000.0,
-    parameter real ActiveCurrentA = 173.0e-6,
-    parameter real LeakageCurrentA = 1.0e-9,
+    parameter real ActiveCurrentA = 253.87e-6,
+    parameter real LeakageCurrentA = 0.449e-9,
 
     // 2 ns is 50 steps per period at 10 MHz, the highest ripple frequency
     parameter real StepNs = 2.0

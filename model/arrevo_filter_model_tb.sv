@@ -1,4 +1,4 @@
-// Sine or sawtooth stimulus around the filter model, with the samples written to a file
+// Sine or sawtooth stimulus around the filter model in either bw mode, with the samples written to a file
 
 `timescale 1ns / 1ps
 
@@ -10,6 +10,13 @@ module arrevo_filter_model_tb #(
     parameter real Ripple1Feed = 0.0,
     parameter real Ripple2PerS = 0.0,
     parameter real Ripple2Feed = 0.0,
+    parameter real WideF0Hz = 736.0e3,
+    parameter real WideQ = 1.0,
+    parameter real WidePassbandGain = 1.0,
+    parameter real WideRipple1PerS = 0.0,
+    parameter real WideRipple1Feed = 0.0,
+    parameter real WideRipple2PerS = 0.0,
+    parameter real WideRipple2Feed = 0.0,
     parameter real SupplyTauNs = 200000.0,
     parameter real StepNs = 2.0
 );
@@ -36,6 +43,13 @@ module arrevo_filter_model_tb #(
       .Ripple1Feed(Ripple1Feed),
       .Ripple2PerS(Ripple2PerS),
       .Ripple2Feed(Ripple2Feed),
+      .WideF0Hz(WideF0Hz),
+      .WideQ(WideQ),
+      .WidePassbandGain(WidePassbandGain),
+      .WideRipple1PerS(WideRipple1PerS),
+      .WideRipple1Feed(WideRipple1Feed),
+      .WideRipple2PerS(WideRipple2PerS),
+      .WideRipple2Feed(WideRipple2Feed),
       .SupplyTauNs(SupplyTauNs),
       .StepNs(StepNs)
   ) dut (
@@ -60,6 +74,7 @@ module arrevo_filter_model_tb #(
   real start_ns = 0.0;
   real stop_ns = 1000.0;
   integer sawtooth = 0;
+  integer mode = 0;
   integer every = 1;
   integer steps = 0;
   string path = "model_wave.txt";
@@ -90,11 +105,13 @@ module arrevo_filter_model_tb #(
     void'($value$plusargs("ripple_hz=%f", ripple_hz));
     void'($value$plusargs("ripple_vpp=%f", ripple_vpp));
     void'($value$plusargs("sawtooth=%d", sawtooth));
+    void'($value$plusargs("bw=%d", mode));
     void'($value$plusargs("every=%d", every));
     void'($value$plusargs("start_ns=%f", start_ns));
     void'($value$plusargs("stop_ns=%f", stop_ns));
     void'($value$plusargs("out=%s", path));
     vdd = supply_v + ripple_at(0.0);
+    bw = (mode != 0);
 
     // parameters as the model got them
     $display("F0Hz = %.12e", F0Hz);
@@ -104,8 +121,16 @@ module arrevo_filter_model_tb #(
     $display("Ripple1Feed = %.12e", Ripple1Feed);
     $display("Ripple2PerS = %.12e", Ripple2PerS);
     $display("Ripple2Feed = %.12e", Ripple2Feed);
+    $display("WideF0Hz = %.12e", WideF0Hz);
+    $display("WideQ = %.12e", WideQ);
+    $display("WidePassbandGain = %.12e", WidePassbandGain);
+    $display("WideRipple1PerS = %.12e", WideRipple1PerS);
+    $display("WideRipple1Feed = %.12e", WideRipple1Feed);
+    $display("WideRipple2PerS = %.12e", WideRipple2PerS);
+    $display("WideRipple2Feed = %.12e", WideRipple2Feed);
     $display("SupplyTauNs = %.12e", SupplyTauNs);
     $display("StepNs = %.12e", StepNs);
+    $display("bw = %0d", bw);
 
     handle = $fopen(path, "w");
     if (handle == 0) begin

@@ -20,7 +20,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 SEEDS = range(1, 11)
 RIPPLE_CHECKS = {"200k": 200e3, "2m8": 2.8e6}
-WORST_AT_HZ = 200e3
 WORKERS = 2
 SPICE_TIMEOUT_S = 1200
 LOW_HZ = 1e3
@@ -34,6 +33,20 @@ INPUT_VPP = 0.2
 RIPPLE_VPP = 0.02
 SETTLE_S = 40e-6
 RIPPLE_WINDOW_S = 10e-6
+
+# The seeds' .ac runs reach 100 MHz so that a sawtooth's harmonics have a transfer to go through,
+# and the ripple path is fitted up to 10 MHz, the top of the model's own sweep.
+RIPPLE_AC = "ac dec 20 10k 100meg"
+FIT_TOP_HZ = 10e6
+
+# A sawtooth's fall also passes the seeds' transfer above 10 MHz, which rises towards a peak near
+# 40 MHz, so the fitted path is raised where needed until the model's own sawtooth estimate reads at
+# least this much less rejection than the worst seed's. The seeds' estimates come within 0.4 dB of
+# their transients, and the model's within 0.15 dB of its Icarus runs.
+SAWTOOTH_MARGIN_DB = 0.5
+
+# the model's parameters in each mode of the bw pin
+PARAMETER_NAMES = ("F0Hz", "Q", "PassbandGain", "Ripple1PerS", "Ripple1Feed", "Ripple2PerS", "Ripple2Feed")
 
 # The model's running mean of vdd settles far slower than the transistors' 5 us before their
 # window, so the model's sawtooth window starts later.
@@ -65,7 +78,7 @@ def mismatch_header(header, seed):
 
 def header_settings(header):
     """The header's .param and .temp lines, repeated after a bench body that sets vdd itself."""
-    pattern = r"\.(param (vdd|MC_|corner_factor|process_mc|mismatch)|temp )"
+    pattern = r"\.(param (vdd|bw|MC_|corner_factor|process_mc|mismatch)|temp )"
     return [line for line in header.splitlines() if re.match(pattern, line)]
 
 
@@ -168,7 +181,8 @@ def block_deck(header, netlist):
     """
     body = [".include " + str(ROOT / "benches" / "fixture.spice"), *TOP_LOADS,
             "vrail rail 0 {vdd}", "vref refrail 0 {vdd}", "vcm vcmsrc 0 0.9", "vquiet quiet 0 0.9",
-            "vhi hi 0 {vdd}", "xen rail hi en bench_buffer", "xpre rail 0 pre bench_buffer", "xfull rail hi full bench_buffer",
+            "vhi hi 0 {vdd}", "xen rail hi en bench_buffer", "xpre rail 0 pre bench_buffer",
+            ".param bw=0", "vfull fullset 0 {(1-bw)*vdd}", "xfull rail fullset full bench_buffer",
             "vdrivep drivep 0 dc 0.9 ac 0.5", "vdriven driven 0 dc 0.9 ac 0.5 180"]
     for tag, first, second in (("a", ("drivep", "driven", "quiet", "quiet"), ("quiet", "quiet", "drivep", "driven")),
                                ("b", ("quiet", "quiet", "drivep", "driven"), ("drivep", "driven", "quiet", "quiet"))):
@@ -209,7 +223,7 @@ def ripple_ac_deck(header, netlist, seed):
     if len(index) != 1:
         raise MeasurementError("benches/ripple.sp: rail source vrail not found once")
     circuit[index[0]] = "vrail railsrc 0 dc {vdd} ac 1"
-    control = ["ac dec 20 10k 10meg", "let transfer = (v(outp) - v(outn))/v(rail)",
+    control = [RIPPLE_AC, "let transfer = (v(outp) - v(outn))/v(rail)",
                f"wrdata ripple_ac_seed{seed}.txt transfer"]
     header = mismatch_header(header, seed)
     return deck(f"Arrevo model: supply to differential output, mismatch seed {seed}", header, netlist,
@@ -265,7 +279,7 @@ def run_all(jobs):
 
 # Extraction
 
-def block_parameters(directory, passband_sign):
+def block_parameters(directory, passband_sign, bw):
     names, data = model_fit.read_table(directory / "blocks.txt")
     frequency = data[:, 0]
     values = {name: model_fit.complex_column(names, data, name)
@@ -284,7 +298,7 @@ def block_parameters(directory, passband_sign):
     low = admittances(LOW_HZ)
 
     # The response is made exact at the model's own cutoff, found by iteration.
-    evaluation_hz = 400e3
+    evaluation_hz = 400e3 * (1 + bw)
     for _ in range(6):
         w1, w2, gain = model_fit.biquad(gm["gm_a1"], gm["gm_b1"], gm["gm_a2"], low, 2 * math.pi * LOW_HZ,
                                         admittances(evaluation_hz), 2 * math.pi * evaluation_hz)
@@ -319,22 +333,42 @@ def tone_frequencies(predicted_hz):
             for frequency in (PASSBAND_HZ, *(predicted_hz * share for share in CUTOFF_POINTS))]
 
 
-def model_gain(directory, vvp, parameters, frequency, every):
+def model_gain(directory, vvp, parameters, bw, frequency, every):
     """Model gain at one input frequency."""
     periods = max(2, math.ceil(40e-6 * frequency))
     return model_sim.tone_transfer(vvp, directory / f"model_tone_{frequency:.0f}.txt", parameters, frequency,
-                                   every, SETTLE_S, periods, "input", INPUT_VPP)
+                                   every, SETTLE_S, periods, "input", INPUT_VPP, bw=bw)
 
 
-def model_ripple(directory, vvp, parameters, ripple_hz):
+def model_ripple(directory, vvp, parameters, bw, ripple_hz):
     stop = RIPPLE_SETTLE_S + RIPPLE_WINDOW_S
-    samples = model_sim.simulate(vvp, directory / f"model_sawtooth_{ripple_hz:.0f}.txt", parameters,
+    samples = model_sim.simulate(vvp, directory / f"model_sawtooth_{ripple_hz:.0f}.txt", parameters, bw=bw,
                                  ripple_hz=f"{ripple_hz:.15g}", ripple_vpp=RIPPLE_VPP, sawtooth=1,
                                  start_ns=f"{(RIPPLE_SETTLE_S - 1e-6) * 1e9:.6f}",
                                  stop_ns=f"{(stop + 1e-6) * 1e9:.6f}")
     supply = model_fit.peak_to_peak(samples["time"], samples["supply"], RIPPLE_SETTLE_S, stop)
     output = model_fit.peak_to_peak(samples["time"], samples["output"], RIPPLE_SETTLE_S, stop)
     return model_fit.decibels(supply / output)
+
+
+def model_parameters(bw, blocks, ripple):
+    """The model's parameters for one mode, under that mode's names (Wide... for bw = 1)."""
+    values = (blocks["f0"], blocks["q"], blocks["gain"], *ripple)
+    prefix = "Wide" if bw else ""
+    return {**{prefix + name: float(value) for name, value in zip(PARAMETER_NAMES, values)},
+            "SupplyTauNs": SUPPLY_TAU_NS, "StepNs": MODEL_STEP_NS}
+
+
+def ripple_optimism(model_db, transistor_db):
+    """The model's rejection less the transistors' at each sawtooth check, positive where the model
+    reads better, and the largest of them."""
+    if set(model_db) != set(RIPPLE_CHECKS) or set(transistor_db) != set(RIPPLE_CHECKS):
+        raise MeasurementError(f"ripple checks {sorted(model_db)} and {sorted(transistor_db)}, "
+                               f"expected {sorted(RIPPLE_CHECKS)}")
+    optimism = {key: model_db[key] - transistor_db[key] for key in RIPPLE_CHECKS}
+    if not all(math.isfinite(value) for value in optimism.values()):
+        raise MeasurementError("a ripple check is not finite")
+    return optimism, max(optimism.values())
 
 
 # Bench
@@ -345,7 +379,20 @@ def environment():
     if missing:
         raise MeasurementError(f"{', '.join(missing)} not set; the bench runs under signoff, whose start-up "
                                "file the mismatch seeds depend on")
-    return {name: os.environ[name] for name in names}
+    settings = {name: os.environ[name] for name in names}
+    settings["bw"] = bandwidth_mode(os.environ.get("SIGNOFF_BW", "0"))
+    return settings
+
+
+def bandwidth_mode(text):
+    """0 or 1 from the row's bw parameter, which signoff may write as 1.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_BW is {text!r}, expected 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise MeasurementError(f"SIGNOFF_BW is {text!r}, expected 0 or 1")
+    return int(value)
 
 
 def bench():
@@ -353,6 +400,8 @@ def bench():
     directory = pathlib.Path(settings["SIGNOFF_DIR"])
     header = read(settings["SIGNOFF_HEADER"])
     netlist = settings["SIGNOFF_NETLIST"]
+    bw = settings["bw"]
+    tau = SUPPLY_TAU_NS * 1e-9
     figures = {}
 
     # transistor runs: blocks, whole filter, each mismatch seed
@@ -364,32 +413,35 @@ def bench():
     logs = run_all(jobs)
 
     f3db_mhz, sign = filter_figures(directory, logs["filter_ac"])
-    blocks = block_parameters(directory, sign)
+    blocks = block_parameters(directory, sign, bw)
+
+    # ripple path: the seeds' envelope, and the worst seed at each sawtooth frequency
     transfers = {number: model_fit.read_response(directory / f"ripple_ac_seed{number}.txt", "transfer")
                  for number in SEEDS}
-    seed = model_fit.worst_seed(transfers, WORST_AT_HZ)
-    frequency, transfer = transfers[seed]
-    ripple = model_fit.fit_ripple(frequency, transfer, blocks["w1"], blocks["w2"], SUPPLY_TAU_NS * 1e-9)
-    fitted = model_fit.ripple_response(frequency, ripple, blocks["w1"], blocks["w2"], SUPPLY_TAU_NS * 1e-9)
+    band, level = model_fit.envelope(transfers)
+    inside = band <= FIT_TOP_HZ * (1 + 1e-9)
+    worst = {key: model_fit.worst_seed(transfers, hz) for key, hz in RIPPLE_CHECKS.items()}
+    ripple = model_fit.fit_ripple(band[inside], level[inside], blocks["w1"], blocks["w2"], tau)
+    ripple, raise_db = model_fit.raise_for_sawtooth(ripple, blocks["w1"], blocks["w2"], tau,
+                                                    {hz: worst[key][1] for key, hz in RIPPLE_CHECKS.items()},
+                                                    SAWTOOTH_MARGIN_DB)
+    ratio = model_fit.envelope_ratio_db(band[inside], ripple, level[inside], blocks["w1"], blocks["w2"], tau)
 
-    parameters = {"F0Hz": blocks["f0"], "Q": blocks["q"], "PassbandGain": blocks["gain"],
-                  "Ripple1PerS": ripple[0], "Ripple1Feed": ripple[1],
-                  "Ripple2PerS": ripple[2], "Ripple2Feed": ripple[3],
-                  "SupplyTauNs": SUPPLY_TAU_NS, "StepNs": MODEL_STEP_NS}
+    parameters = model_parameters(bw, blocks, ripple)
     vvp = directory / "model_tb.vvp"
     model_sim.compile_model(ROOT, parameters, vvp)
 
-    # model runs next to the worst seed's transients
-    jobs = {key: (lambda hz=hz, key=key: run_spice(directory, f"ripple_tran_seed{seed}_{key}",
-                                                   ripple_tran_deck(header, netlist, seed, hz)))
+    # model runs next to the worst seeds' transients
+    jobs = {key: (lambda hz=hz, key=key: run_spice(directory, f"ripple_tran_seed{worst[key][0]}_{key}",
+                                                   ripple_tran_deck(header, netlist, worst[key][0], hz)))
             for key, hz in RIPPLE_CHECKS.items()}
     sampling = tone_frequencies(blocks["f0"] * model_fit.cutoff_ratio(blocks["q"]))
     tones = [frequency for frequency, _ in sampling]
     for frequency, every in sampling:
         jobs[("tone", frequency)] = (lambda frequency=frequency, every=every:
-                                     model_gain(directory, vvp, parameters, frequency, every))
+                                     model_gain(directory, vvp, parameters, bw, frequency, every))
     for key, hz in RIPPLE_CHECKS.items():
-        jobs[("sawtooth", key)] = lambda hz=hz: model_ripple(directory, vvp, parameters, hz)
+        jobs[("sawtooth", key)] = lambda hz=hz: model_ripple(directory, vvp, parameters, bw, hz)
     results = run_all(jobs)
     model_passband = results[("tone", tones[0])]
     model_hz = model_fit.cutoff(tones[1:], [results[("tone", frequency)] for frequency in tones[1:]], model_passband)
@@ -407,17 +459,23 @@ def bench():
     figures["model_passband_gain"] = abs(model_passband)
     figures["model_f3db_mhz"] = model_hz / 1e6
     figures["fc_error_pct"] = 100.0 * abs(model_hz / 1e6 - f3db_mhz) / f3db_mhz
-    figures["worst_seed"] = seed
-    figures["ripple_fit_error_db"] = model_fit.worst_db_error(fitted, transfer)
+    figures["ripple_raise_db"] = raise_db
+    figures["ripple_fit_min_db"] = float(ratio.min())
+    figures["ripple_fit_max_db"] = float(ratio.max())
+    transistor = {key: model_fit.printed_value(results[key], "rejection_db") for key in RIPPLE_CHECKS}
+    model = {key: results[("sawtooth", key)] for key in RIPPLE_CHECKS}
+    optimism, worst_optimism = ripple_optimism(model, transistor)
     for key in RIPPLE_CHECKS:
-        transistor = model_fit.printed_value(results[key], "rejection_db")
-        figures[f"rejection_db_{key}"] = transistor
-        figures[f"model_rejection_db_{key}"] = results[("sawtooth", key)]
-        figures[f"ripple_error_db_{key}"] = abs(results[("sawtooth", key)] - transistor)
+        figures[f"worst_seed_{key}"] = worst[key][0]
+        figures[f"seed_estimate_db_{key}"] = worst[key][1]
+        figures[f"rejection_db_{key}"] = transistor[key]
+        figures[f"model_rejection_db_{key}"] = model[key]
+        figures[f"ripple_optimism_db_{key}"] = optimism[key]
+    figures["ripple_optimism_db"] = worst_optimism
 
-    record = {"corner": settings["SIGNOFF_CORNER"], "parameters": parameters, "figures": figures,
+    record = {"corner": settings["SIGNOFF_CORNER"], "bw": bw, "parameters": parameters, "figures": figures,
               "seed_transfers": {str(number): f"ripple_ac_seed{number}.txt" for number in SEEDS},
-              "worst_seed_at_hz": WORST_AT_HZ}
+              "fit_top_hz": FIT_TOP_HZ}
     (directory / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n", encoding="utf-8")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

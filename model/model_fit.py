@@ -181,46 +181,125 @@ def ripple_response(frequency, parameters, w1, w2, supply_tau):
     return ripple_columns(frequency, w1, w2, supply_tau) @ np.asarray(parameters, dtype=float)
 
 
-def fit_ripple(frequency, transfer, w1, w2, supply_tau):
-    """Least-squares ripple parameters for a complex supply-to-differential transfer.
+def envelope(transfers):
+    """Frequency and the largest magnitude over every seed; transfers maps seed to (frequency, transfer)."""
+    if not transfers:
+        raise MeasurementError("no seed transfers to take an envelope of")
+    bands = [np.asarray(frequency, dtype=float) for frequency, _ in transfers.values()]
+    if any(band.shape != bands[0].shape or not np.allclose(band, bands[0], rtol=1e-9) for band in bands):
+        raise MeasurementError("seed transfers have different frequencies")
+    levels = np.array([np.abs(np.asarray(transfer)) for _, transfer in transfers.values()])
+    if not np.all(np.isfinite(levels)) or not np.all(levels.max(axis=0) > 0):
+        raise MeasurementError("seed transfers have zero or non-finite points")
+    return bands[0], levels.max(axis=0)
 
-    The output sees three combinations of the four parameters only: node 1's capacitive feed
-    (w2 * Feed1 * s) and node 2's conductive one (PerS2 * s * highpass) differ by a term that the
-    others absorb exactly. The fit sets Ripple1Feed to zero and returns all four. Each point is
-    weighted by 1/|transfer|, so the fit holds the relative error over the band.
+
+def fit_ripple(frequency, envelope_level, w1, w2, supply_tau, iterations=60):
+    """Ripple parameters whose transfer lies on or above an envelope and as close to it as they can.
+
+    Below the supply mean's corner the output is N(s) / D(s) with D the filter's denominator and
+    N = a0 + a1 s + a2 s^2 (a0 = w2 Ripple1PerS, a1 = Ripple2PerS, a2 = Ripple2Feed, Ripple1Feed
+    zero), so |N|^2 = c0 + c1 w^2 + c2 w^4 is linear in c. We fit c to the envelope's power
+    with the largest relative error made small (Lawson's reweighting), then take the real N whose
+    zeros lie in the left half plane and raise all four parameters together until the model's own
+    transfer, supply mean included, touches the envelope from above.
     """
-    transfer = np.asarray(transfer)
-    if len(transfer) < 3 or len(transfer) != len(frequency):
-        raise MeasurementError("a ripple fit needs at least 3 points of frequency and transfer")
-    if not np.all(np.abs(transfer) > 0) or not np.all(np.isfinite(transfer)):
-        raise MeasurementError("ripple transfer has zero or non-finite points")
-    used = [0, 2, 3]
-    columns = ripple_columns(frequency, w1, w2, supply_tau)[:, used] / np.abs(transfer)[:, None]
-    target = transfer / np.abs(transfer)
-    system = np.vstack([columns.real, columns.imag])
-    scale = np.linalg.norm(system, axis=0)
-    solution, _, rank, _ = np.linalg.lstsq(system / scale, np.concatenate([target.real, target.imag]), rcond=None)
-    if rank < len(used):
-        raise MeasurementError("ripple fit is rank deficient")
-    parameters = np.zeros(4)
-    parameters[used] = solution / scale
-    return parameters
+    frequency = np.asarray(frequency, dtype=float)
+    level = np.asarray(envelope_level, dtype=float)
+    if len(frequency) < 4 or len(level) != len(frequency):
+        raise MeasurementError("a ripple fit needs at least 4 points of frequency and envelope")
+    if not np.all(np.isfinite(level)) or not np.all(level > 0):
+        raise MeasurementError("ripple envelope has zero or non-finite points")
+
+    omega = 2.0 * math.pi * frequency
+    s = 1j * omega
+    denominator = np.abs(s**2 + s * w2 + w1 * w2) ** 2
+    columns = np.stack([np.ones_like(omega), omega**2, omega**4], axis=1) / (denominator * level**2)[:, None]
+    scale = np.linalg.norm(columns, axis=0)
+    weights = np.ones(len(frequency))
+    for _ in range(iterations):
+        root = np.sqrt(weights)[:, None]
+        solution, _, rank, _ = np.linalg.lstsq(columns / scale * root, root[:, 0], rcond=None)
+        if rank < 3:
+            raise MeasurementError("ripple fit is rank deficient")
+        error = np.abs(columns / scale @ solution - 1.0)
+        weights = weights * np.maximum(error, 1e-12)
+        weights = weights / weights.mean()
+    c0, c1, c2 = solution / scale
+
+    middle = c1 + 2.0 * math.sqrt(max(c0 * c2, 0.0))
+    if not (c0 > 0 and c2 >= 0 and middle >= 0):
+        raise MeasurementError(f"ripple fit gives no real numerator (c0 {c0:.4g}, c1 {c1:.4g}, c2 {c2:.4g})")
+    parameters = np.array([math.sqrt(c0) / w2, 0.0, math.sqrt(middle), math.sqrt(c2)])
+    model = np.abs(ripple_response(frequency, parameters, w1, w2, supply_tau))
+    return parameters / np.min(model / level)
 
 
-def worst_db_error(fitted, measured):
-    """Largest magnitude error in dB between two complex responses."""
-    ratio = np.abs(np.asarray(fitted)) / np.abs(np.asarray(measured))
+def envelope_ratio_db(frequency, parameters, envelope_level, w1, w2, supply_tau):
+    """The model's ripple transfer over the envelope, in dB at each point."""
+    model = np.abs(ripple_response(frequency, parameters, w1, w2, supply_tau))
+    ratio = model / np.asarray(envelope_level, dtype=float)
     if not np.all(ratio > 0) or not np.all(np.isfinite(ratio)):
-        raise MeasurementError("response ratio has zero or non-finite points")
-    return float(np.max(np.abs(20.0 * np.log10(ratio))))
+        raise MeasurementError("ripple ratio has zero or non-finite points")
+    return 20.0 * np.log10(ratio)
 
 
-def worst_seed(transfers, at_hz):
-    """Seed whose transfer is largest at at_hz; transfers maps seed to (frequency, transfer)."""
+def sawtooth(phase, rise=0.98):
+    """The supply's sawtooth, 1 V peak to peak around zero, at phase 0 to 1 of its period."""
+    phase = np.asarray(phase, dtype=float) % 1.0
+    return np.where(phase < rise, phase / rise - 0.5, 0.5 - (phase - rise) / (1.0 - rise))
+
+
+def sawtooth_rejection(frequency, transfer, ripple_hz, samples=5000):
+    """Rejection in dB of a sawtooth on vdd through a sampled ac transfer, peak to peak in and out.
+
+    Each harmonic takes the transfer interpolated in log frequency, and above the sweep the last
+    point. A transfer that falls off above the sweep gets less rejection here than in a transient.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if len(frequency) < 2 or len(transfer) != len(frequency) or not np.all(np.isfinite(transfer)):
+        raise MeasurementError("sawtooth rejection needs a finite transfer at two or more frequencies")
+    if not frequency[0] <= ripple_hz <= frequency[-1]:
+        raise MeasurementError(f"{ripple_hz:.6g} Hz lies outside the sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    supply = sawtooth(np.arange(samples) / samples)
+    spectrum = np.fft.rfft(supply)
+    harmonics = ripple_hz * np.arange(len(spectrum))
+    axis = np.log(frequency)
+    at = np.log(np.clip(harmonics[1:], frequency[0], frequency[-1]))
+    response = np.zeros(len(spectrum), dtype=complex)
+    response[1:] = np.interp(at, axis, transfer.real) + 1j * np.interp(at, axis, transfer.imag)
+    output = np.fft.irfft(spectrum * response, samples)
+    if not np.ptp(output) > 0:
+        raise MeasurementError("the transfer passes none of the sawtooth")
+    return decibels(np.ptp(supply) / np.ptp(output))
+
+
+def raise_for_sawtooth(parameters, w1, w2, supply_tau, limits, margin_db):
+    """Ripple parameters raised together until the model's own sawtooth reads at least margin_db less
+    rejection than each limit, and the raise in dB; limits maps a ripple frequency to a rejection in dB.
+
+    The model's transfer is taken up to 1 GHz, past its own step rate, so every harmonic that its
+    fixed step can carry has a point.
+    """
+    if not limits or not all(math.isfinite(value) for value in limits.values()):
+        raise MeasurementError("a sawtooth raise needs finite limits at one or more frequencies")
+    band = np.logspace(3, 9, 601)
+    response = ripple_response(band, parameters, w1, w2, supply_tau)
+    excess = max(sawtooth_rejection(band, response, hz) - limit + margin_db for hz, limit in limits.items())
+    raise_db = max(0.0, excess)
+    return np.asarray(parameters, dtype=float) * 10.0 ** (raise_db / 20.0), raise_db
+
+
+def worst_seed(transfers, ripple_hz):
+    """Seed with the least sawtooth rejection at ripple_hz, and that rejection; transfers maps seed to
+    (frequency, transfer)."""
     if not transfers:
         raise MeasurementError("no seed transfers to choose from")
-    levels = {seed: abs(interpolate(frequency, transfer, at_hz)) for seed, (frequency, transfer) in transfers.items()}
-    return max(sorted(levels), key=lambda seed: levels[seed])
+    levels = {seed: sawtooth_rejection(frequency, transfer, ripple_hz)
+              for seed, (frequency, transfer) in transfers.items()}
+    seed = min(sorted(levels), key=lambda seed: levels[seed])
+    return seed, levels[seed]
 
 
 # Measurements on the model's samples

@@ -10,8 +10,8 @@ import model_fit
 MODEL = "model/arrevo_filter_model.sv"
 TESTBENCH = "model/arrevo_filter_model_tb.sv"
 TOP = "arrevo_filter_model_tb"
-PARAMETERS = ("F0Hz", "Q", "PassbandGain", "Ripple1PerS", "Ripple1Feed", "Ripple2PerS", "Ripple2Feed",
-              "SupplyTauNs", "StepNs")
+MODE_PARAMETERS = ("F0Hz", "Q", "PassbandGain", "Ripple1PerS", "Ripple1Feed", "Ripple2PerS", "Ripple2Feed")
+PARAMETERS = (*MODE_PARAMETERS, *(f"Wide{name}" for name in MODE_PARAMETERS), "SupplyTauNs", "StepNs")
 TIMEOUT_S = 600
 
 
@@ -32,13 +32,17 @@ def compile_model(root, parameters, output):
 def simulate(vvp, output, parameters, **plusargs):
     """Run a compiled testbench and return its samples (time, input, supply, output).
 
-    The testbench echoes its parameters, so one that Icarus did not take is caught here.
+    The testbench echoes its parameters and its bw setting, so one that Icarus did not take is caught here.
     """
+    try:
+        expected = {**parameters, "bw": float(plusargs.get("bw", 0))}
+    except ValueError:
+        raise model_fit.MeasurementError(f"bw is {plusargs['bw']!r}, expected 0 or 1") from None
     output = pathlib.Path(output)
     command = ["vvp", "-n", str(vvp), f"+out={output.name}"]
     command += [f"+{name}={value}" for name, value in plusargs.items()]
     log = _run(command, output.parent, output.with_suffix(".log"))
-    for name, value in parameters.items():
+    for name, value in expected.items():
         echoed = model_fit.printed_value(log, name)
         if abs(echoed - value) > 1e-9 * max(abs(value), 1e-30):
             raise model_fit.MeasurementError(f"{vvp}: {name} is {echoed:.9g}, expected {value:.9g}")
@@ -47,17 +51,18 @@ def simulate(vvp, output, parameters, **plusargs):
     return model_fit.read_samples(output)
 
 
-def tone_transfer(vvp, output, parameters, frequency, every, settle_s, periods, source, vpp):
+def tone_transfer(vvp, output, parameters, frequency, every, settle_s, periods, source, vpp, bw=0):
     """Output over source of one sine through the model, by correlation over whole periods after settle_s.
 
-    source is "input" for a differential sine on inp and inn, or "supply" for a sine on vdd.
+    source is "input" for a differential sine on inp and inn, or "supply" for a sine on vdd; bw is the
+    model's bw pin.
     """
     stimulus = {"input": "input", "supply": "ripple"}
     if source not in stimulus:
         raise model_fit.MeasurementError(f"tone source {source!r} is neither input nor supply")
     step = parameters["StepNs"] * 1e-9
     stop = settle_s + periods / frequency + 2 * every * step
-    samples = simulate(vvp, output, parameters, every=every,
+    samples = simulate(vvp, output, parameters, bw=bw, every=every,
                        start_ns=f"{settle_s * 1e9:.6f}", stop_ns=f"{stop * 1e9:.6f}",
                        **{f"{stimulus[source]}_hz": f"{frequency:.15g}", f"{stimulus[source]}_vpp": vpp})
     response = model_fit.tone_phasor(samples["time"], samples["output"], frequency, settle_s + step, periods)

@@ -64,10 +64,77 @@ def test_settings_follow_the_bench_body():
     assert ".param MC_MM_SWITCH=1" in settings
 
 
+WIDE_HEADER = HEADER + ".param bw=1.0\n"
+
+
+def test_settings_keep_the_bandwidth_mode():
+    assert ".param bw=1.0" in model_bench.header_settings(WIDE_HEADER)
+    assert not any("bw" in line for line in model_bench.header_settings(HEADER))
+
+
+@pytest.mark.parametrize("deck", [lambda cells: model_bench.ripple_ac_deck(WIDE_HEADER, cells, 4),
+                                  lambda cells: model_bench.ripple_tran_deck(WIDE_HEADER, cells, 4, 200e3),
+                                  lambda cells: model_bench.filter_ac_deck(WIDE_HEADER, cells),
+                                  lambda cells: model_bench.block_deck(WIDE_HEADER, cells)])
+def test_wide_mode_follows_each_bench_body(cells, deck):
+    text = deck(cells)
+    body_end = text.rindex(".endc")
+    assert re.search(r"^\.param .*\bbw=0\b", text[:body_end], flags=re.M)
+    assert ".param bw=1.0" in text[body_end:].splitlines()
+
+
+def test_block_deck_drives_the_bank_from_bw():
+    deck = model_bench.block_deck(WIDE_HEADER, "/run/cells.spice")
+    assert "vfull fullset 0 {(1-bw)*vdd}" in deck.splitlines()
+    assert "xfull rail fullset full bench_buffer" in deck.splitlines()
+    assert len(re.findall(r" full arrevo_section$", deck, flags=re.M)) == 8
+
+
+@pytest.mark.parametrize("text, mode", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_bandwidth_mode(text, mode):
+    assert model_bench.bandwidth_mode(text) == mode
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "wide", ""])
+def test_other_bandwidth_modes_fail(text):
+    with pytest.raises(MeasurementError):
+        model_bench.bandwidth_mode(text)
+
+
+BLOCKS = {"f0": 383.9e3, "q": 0.919, "gain": 0.974}
+RIPPLE = [841.0, 0.0, 1294.0, 3.6e-4]
+
+
+def test_model_parameters_of_each_mode():
+    narrow = model_bench.model_parameters(0, BLOCKS, RIPPLE)
+    wide = model_bench.model_parameters(1, BLOCKS, RIPPLE)
+    assert narrow["F0Hz"] == 383.9e3 and narrow["Ripple2PerS"] == 1294.0 and narrow["Ripple2Feed"] == 3.6e-4
+    assert wide["WideF0Hz"] == 383.9e3 and wide["WideQ"] == 0.919 and wide["WideRipple1PerS"] == 841.0
+    assert not any(name.startswith("Wide") for name in narrow)
+    assert {name for name in wide if not name.startswith("Wide")} == {"SupplyTauNs", "StepNs"}
+
+
+@pytest.mark.parametrize("model, transistor, worst", [({"200k": 70.0, "2m8": 80.0}, {"200k": 69.5, "2m8": 81.0}, 0.5),
+                                                      ({"200k": 69.0, "2m8": 82.0}, {"200k": 69.5, "2m8": 81.0}, 1.0),
+                                                      ({"200k": 66.0, "2m8": 78.0}, {"200k": 69.0, "2m8": 81.0}, -3.0)])
+def test_ripple_optimism_takes_the_worse_check(model, transistor, worst):
+    optimism, largest = model_bench.ripple_optimism(model, transistor)
+    assert optimism == {key: pytest.approx(model[key] - transistor[key], abs=1e-12) for key in model}
+    assert largest == pytest.approx(worst, abs=1e-12)
+
+
+@pytest.mark.parametrize("model, transistor", [({"200k": 70.0}, {"200k": 69.5, "2m8": 81.0}),
+                                               ({"200k": 70.0, "2m8": 80.0}, {"200k": 69.5, "2m8": float("nan")})])
+def test_ripple_optimism_without_both_checks_fails(model, transistor):
+    with pytest.raises(MeasurementError):
+        model_bench.ripple_optimism(model, transistor)
+
+
 def test_ripple_ac_deck_is_the_ripple_circuit_with_an_ac_rail(cells):
     deck = model_bench.ripple_ac_deck(HEADER, cells, 4)
     bench = (ROOT / "benches" / "ripple.sp").read_text()
     assert "vrail railsrc 0 dc {vdd} ac 1" in deck
+    assert "ac dec 20 10k 100meg" in deck.splitlines()
     assert "pulse(" not in deck.split(".control")[0].split("vrail")[1].splitlines()[0]
     assert ".option seed=4" in deck and ".param MC_MM_SWITCH=1" in deck
     assert f".include {cells}" in deck

@@ -154,56 +154,155 @@ def test_conductive_feed_gives_its_low_frequency_transfer():
     assert abs(response.imag) < 0.2 * response.real
 
 
-def test_fit_recovers_known_parameters():
-    known = [358.0, 0.0, 591.0, 1.12e-5]
-    transfer = model_fit.ripple_response(BAND, known, W1, W2, TAU)
-    fitted = model_fit.fit_ripple(BAND, transfer, W1, W2, TAU)
-    assert fitted == pytest.approx(known, rel=1e-6)
-    assert model_fit.worst_db_error(model_fit.ripple_response(BAND, fitted, W1, W2, TAU), transfer) < 1e-6
+KNOWN = [840.0, 0.0, 1290.0, 3.6e-4]
 
 
-def test_fit_of_negative_feeds_keeps_the_sign():
-    known = [-358.0, 0.0, 200.0, -3e-6]
-    transfer = model_fit.ripple_response(BAND, known, W1, W2, TAU)
-    assert model_fit.fit_ripple(BAND, transfer, W1, W2, TAU) == pytest.approx(known, rel=1e-6)
+def test_fit_recovers_a_path_it_can_follow():
+    level = np.abs(model_fit.ripple_response(BAND, KNOWN, W1, W2, TAU))
+    fitted = model_fit.fit_ripple(BAND, level, W1, W2, TAU)
+    assert fitted == pytest.approx(KNOWN, rel=1e-2)
+    ratio = model_fit.envelope_ratio_db(BAND, fitted, level, W1, W2, TAU)
+    assert ratio.min() == pytest.approx(0.0, abs=1e-9)
+    assert ratio.max() < 0.05
 
 
-def test_node_1_capacitive_feed_is_carried_by_the_others():
-    transfer = model_fit.ripple_response(BAND, [300.0, 2e-4, 100.0, 5e-6], W1, W2, TAU)
-    fitted = model_fit.fit_ripple(BAND, transfer, W1, W2, TAU)
+def test_fit_scales_with_the_envelope():
+    level = np.abs(model_fit.ripple_response(BAND, KNOWN, W1, W2, TAU))
+    single = model_fit.fit_ripple(BAND, level, W1, W2, TAU)
+    assert model_fit.fit_ripple(BAND, 2 * level, W1, W2, TAU) == pytest.approx(2 * single, rel=1e-9)
+
+
+def test_fit_of_a_right_half_plane_zero_gives_the_same_magnitude():
+    known = [840.0, 0.0, -1290.0, 3.6e-4]
+    level = np.abs(model_fit.ripple_response(BAND, known, W1, W2, TAU))
+    fitted = model_fit.fit_ripple(BAND, level, W1, W2, TAU)
+    assert fitted[2] == pytest.approx(1290.0, rel=1e-2)
+    assert np.abs(model_fit.envelope_ratio_db(BAND, fitted, level, W1, W2, TAU)).max() < 0.05
+
+
+def test_fit_lies_on_or_above_an_envelope_it_cannot_follow():
+    low = np.abs(model_fit.ripple_response(BAND, [2000.0, 0.0, 0.0, 1e-5], W1, W2, TAU))
+    high = np.abs(model_fit.ripple_response(BAND, [100.0, 0.0, 4000.0, 3e-4], W1, W2, TAU))
+    level = np.maximum(low, high)
+    fitted = model_fit.fit_ripple(BAND, level, W1, W2, TAU)
+    ratio = model_fit.envelope_ratio_db(BAND, fitted, level, W1, W2, TAU)
+    assert ratio.min() == pytest.approx(0.0, abs=1e-9)
+    assert 0.1 < ratio.max() < 6.0
     assert fitted[1] == 0.0
-    assert model_fit.worst_db_error(model_fit.ripple_response(BAND, fitted, W1, W2, TAU), transfer) < 1e-6
 
 
-@pytest.mark.parametrize("transfer", [np.zeros(61), np.full(61, np.nan), np.ones(2)])
-def test_unusable_ripple_transfers_fail(transfer):
+@pytest.mark.parametrize("level", [np.zeros(61), np.full(61, np.nan), np.ones(3), -np.ones(61)])
+def test_unusable_envelopes_fail(level):
     with pytest.raises(MeasurementError):
-        model_fit.fit_ripple(BAND[:len(transfer)], transfer, W1, W2, TAU)
+        model_fit.fit_ripple(BAND[:len(level)], level, W1, W2, TAU)
 
 
-def test_worst_db_error_of_a_factor_two():
-    assert model_fit.worst_db_error([2.0, 1.0, 1.0], [1.0, 1.0, 1.0]) == pytest.approx(6.0206, abs=1e-4)
-    assert model_fit.worst_db_error([1.0, 1.0], [1.0, 2.0]) == pytest.approx(6.0206, abs=1e-4)
+def test_envelope_falling_faster_than_the_filter_has_no_real_numerator():
+    s = 2j * np.pi * BAND
+    level = np.abs(W1 * W2 / (s * s + s * W2 + W1 * W2) / (1 + s / (2 * np.pi * 300e3)) ** 2) * 1e-3
+    with pytest.raises(MeasurementError, match="no real numerator"):
+        model_fit.fit_ripple(BAND, level, W1, W2, TAU)
+
+
+def test_envelope_ratio_of_a_doubled_path():
+    level = np.abs(model_fit.ripple_response(BAND, KNOWN, W1, W2, TAU))
+    ratio = model_fit.envelope_ratio_db(BAND, 2 * np.array(KNOWN), level, W1, W2, TAU)
+    assert ratio == pytest.approx(np.full(len(BAND), 6.0206), abs=1e-4)
+
+
+def model_sawtooth(parameters, ripple_hz):
+    band = np.logspace(3, 9, 601)
+    return model_fit.sawtooth_rejection(band, model_fit.ripple_response(band, parameters, W1, W2, TAU), ripple_hz)
+
+
+@pytest.mark.parametrize("shortfall, expected", [({200e3: 2.0, 2.8e6: -3.0}, 2.5), ({200e3: -3.0, 2.8e6: 2.0}, 2.5),
+                                                 ({200e3: -1.0, 2.8e6: -3.0}, 0.0), ({200e3: 0.0}, 0.5)])
+def test_sawtooth_raise_follows_the_larger_excess(shortfall, expected):
+    limits = {hz: model_sawtooth(KNOWN, hz) - value for hz, value in shortfall.items()}
+    raised, raise_db = model_fit.raise_for_sawtooth(KNOWN, W1, W2, TAU, limits, 0.5)
+    assert raise_db == pytest.approx(expected, abs=1e-9)
+    assert raised == pytest.approx(np.array(KNOWN) * 10 ** (expected / 20), rel=1e-12)
+    for hz, limit in limits.items():
+        assert model_sawtooth(raised, hz) <= limit - 0.5 + 1e-9
+
+
+@pytest.mark.parametrize("limits", [{}, {200e3: float("nan")}, {5e9: 60.0}])
+def test_sawtooth_raise_without_usable_limits_fails(limits):
     with pytest.raises(MeasurementError):
-        model_fit.worst_db_error([0.0, 1.0], [1.0, 1.0])
+        model_fit.raise_for_sawtooth(KNOWN, W1, W2, TAU, limits, 0.5)
 
 
 def seed_transfers(levels):
     return {seed: (BAND, np.full(len(BAND), level, dtype=complex)) for seed, level in levels.items()}
 
 
+def test_envelope_takes_the_larger_seed_at_each_point():
+    rising = (BAND / 1e12).astype(complex)
+    falling = (1 / BAND).astype(complex)
+    for transfers in ({3: (BAND, rising), 5: (BAND, -falling)}, {5: (BAND, -falling), 3: (BAND, rising)}):
+        band, level = model_fit.envelope(transfers)
+        assert list(band) == list(BAND)
+        assert level == pytest.approx(np.maximum(BAND / 1e12, 1 / BAND), rel=1e-12)
+
+
+@pytest.mark.parametrize("transfers", [{}, {1: (BAND, np.zeros(len(BAND), dtype=complex))},
+                                       {1: (BAND, np.full(len(BAND), np.nan, dtype=complex))},
+                                       {1: (BAND, np.ones(len(BAND))), 2: (BAND * 1.1, np.ones(len(BAND)))},
+                                       {1: (BAND, np.ones(len(BAND))), 2: (BAND[:-1], np.ones(len(BAND) - 1))}])
+def test_unusable_seed_envelopes_fail(transfers):
+    with pytest.raises(MeasurementError):
+        model_fit.envelope(transfers)
+
+
+# A 98% rise and 2% fall of 1 Vpp has a fundamental of sin(0.98 pi) / (pi^2 0.98 0.02) V.
+FUNDAMENTAL = math.sin(0.98 * math.pi) / (math.pi**2 * 0.98 * 0.02)
+
+
+def test_sawtooth_through_a_flat_transfer():
+    assert model_fit.sawtooth_rejection(BAND, np.full(len(BAND), 1e-3), 200e3) == pytest.approx(60.0, abs=1e-9)
+    assert model_fit.sawtooth_rejection(BAND, np.full(len(BAND), -2e-3), 2.8e6) == pytest.approx(53.9794, abs=1e-4)
+
+
+def test_sawtooth_through_its_fundamental_alone():
+    band = np.logspace(4, 8, 4001)
+    transfer = np.where(band < 300e3, 1.0, 1e-12).astype(complex)
+    expected = -20 * math.log10(2 * FUNDAMENTAL)
+    assert model_fit.sawtooth_rejection(band, transfer, 200e3) == pytest.approx(expected, abs=1e-3)
+
+
+def test_sawtooth_holds_the_last_point_above_the_sweep():
+    band = np.array([1e4, 1e6])
+    assert model_fit.sawtooth_rejection(band, np.array([1e-3, 1e-3]), 900e3) == pytest.approx(60.0, abs=1e-9)
+
+
+def test_sawtooth_shape():
+    assert model_fit.sawtooth([0.0, 0.49, 0.98, 0.99, 1.0]) == pytest.approx([-0.5, 0.0, 0.5, 0.0, -0.5])
+
+
+@pytest.mark.parametrize("frequency, transfer, ripple_hz", [(BAND, np.ones(len(BAND)), 5e3),
+                                                            (BAND, np.ones(len(BAND)), 20e6),
+                                                            (BAND, np.full(len(BAND), np.nan), 200e3),
+                                                            (BAND, np.ones(3), 200e3),
+                                                            (BAND, np.zeros(len(BAND)), 200e3)])
+def test_unusable_sawtooth_inputs_fail(frequency, transfer, ripple_hz):
+    with pytest.raises(MeasurementError):
+        model_fit.sawtooth_rejection(frequency, transfer, ripple_hz)
+
+
 @pytest.mark.parametrize("levels, worst", [({1: 1e-4, 2: 3e-4}, 2), ({1: 3e-4, 2: 1e-4}, 1),
                                            ({4: 2e-4, 7: -5e-4, 9: 1e-4}, 7)])
 def test_worst_seed_in_either_order(levels, worst):
-    assert model_fit.worst_seed(seed_transfers(levels), 200e3) == worst
+    seed, rejection = model_fit.worst_seed(seed_transfers(levels), 200e3)
+    assert seed == worst
+    assert rejection == pytest.approx(-20 * math.log10(abs(levels[worst])), abs=1e-9)
 
 
 def test_worst_seed_looks_at_its_frequency():
     rising = BAND / 1e12
     falling = 1 / BAND
     transfers = {3: (BAND, rising.astype(complex)), 5: (BAND, falling.astype(complex))}
-    assert model_fit.worst_seed(transfers, 200e3) == 5
-    assert model_fit.worst_seed(transfers, 2.8e6) == 3
+    assert model_fit.worst_seed(transfers, 20e3)[0] == 5
+    assert model_fit.worst_seed(transfers, 2.8e6)[0] == 3
 
 
 def test_no_seeds_fail():

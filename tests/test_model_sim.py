@@ -1,12 +1,14 @@
 """The filter model in Icarus against its own state equations."""
 
+import json
 import math
+import re
 
 import pytest
 
 import model_fit
 import model_sim
-from conftest import ROOT
+from conftest import CASES, ROOT
 from model_fit import MeasurementError
 
 STEP = 2e-9
@@ -27,12 +29,12 @@ def compiled(tmp_path_factory):
     return build
 
 
-def tone(vvp, parameters, frequency, name, column="input"):
+def tone(vvp, parameters, frequency, name, column="input", bw=0):
     frequency, every = model_sim.tone_sampling(frequency, STEP)
     periods = max(2, math.ceil(20e-6 * frequency))
     vpp = 0.2 if column == "input" else 0.02
     transfer = model_sim.tone_transfer(vvp, vvp.parent / name, parameters, frequency, every, SETTLE, periods,
-                                       column, vpp)
+                                       column, vpp, bw=bw)
     return transfer, frequency
 
 
@@ -65,10 +67,35 @@ def test_capacitive_ripple_of_node_2_is_flat_at_high_frequency(compiled):
     assert abs(gain) == pytest.approx(1e-4, rel=0.05)
 
 
+def test_wide_mode_takes_its_own_cutoff(compiled):
+    vvp, parameters = compiled(WideF0Hz=736e3, WideQ=1.0, WidePassbandGain=1.0)
+    frequency = 736e3 * model_fit.cutoff_ratio(1.0)
+    wide, _ = tone(vvp, parameters, frequency, "wide.txt", bw=1)
+    narrow, _ = tone(vvp, parameters, frequency, "narrow.txt")
+    assert model_fit.decibels(abs(wide)) == pytest.approx(-3.01, abs=0.05)
+    assert model_fit.decibels(abs(narrow)) < -8.0
+
+
+def test_wide_mode_takes_its_own_ripple_terms(compiled):
+    vvp, parameters = compiled(WideRipple2Feed=1e-4, Ripple2Feed=3e-4)
+    wide, _ = tone(vvp, parameters, 5e6, "wide_feed.txt", column="supply", bw=1)
+    narrow, _ = tone(vvp, parameters, 5e6, "narrow_feed.txt", column="supply")
+    assert abs(wide) == pytest.approx(1e-4, rel=0.05)
+    assert abs(narrow) == pytest.approx(3e-4, rel=0.05)
+
+
 def test_parameters_that_icarus_did_not_take_fail(compiled):
     vvp, parameters = compiled()
     with pytest.raises(MeasurementError, match="expected"):
         model_sim.simulate(vvp, vvp.parent / "wrong.txt", {**parameters, "Q": 0.9}, start_ns=0, stop_ns=100)
+
+
+def test_a_mode_that_the_testbench_did_not_take_fails(compiled):
+    vvp, parameters = compiled()
+    with pytest.raises(MeasurementError, match="bw is 1, expected 2"):
+        model_sim.simulate(vvp, vvp.parent / "mode.txt", parameters, bw=2, start_ns=0, stop_ns=100)
+    with pytest.raises(MeasurementError, match="expected 0 or 1"):
+        model_sim.simulate(vvp, vvp.parent / "mode.txt", parameters, bw="wide", start_ns=0, stop_ns=100)
 
 
 def test_unknown_parameter_fails(tmp_path):
@@ -84,3 +111,12 @@ def test_tone_sampling_keeps_whole_periods():
         assert samples >= 500 or every == 1
         assert frequency == pytest.approx(asked, rel=3e-3)
     assert model_sim.tone_sampling(10e3, STEP) == (pytest.approx(10e3, rel=1e-12), 100)
+
+
+def test_model_defaults_are_the_typical_records():
+    text = (ROOT / model_sim.MODEL).read_text()
+    defaults = {name: float(value) for name, value in re.findall(r"parameter real (\w+) = ([-+0-9.e]+)", text)}
+    for case in ("model_record_tt.json", "model_record_tt_wide.json"):
+        record = json.loads((CASES / case).read_text())
+        for name, value in record["parameters"].items():
+            assert defaults[name] == pytest.approx(value, rel=1e-4, abs=1e-12), name

@@ -1,75 +1,142 @@
 # Model ripple sweep
 
 The real-number model carries the supply ripple as currents into its two integrating nodes, a
-conductive part and a capacitive part. At each corner the model bench takes the ten mismatch seeds
-of the ripple row, picks the one whose supply-to-differential transfer is largest at 200 kHz, and
-fits the model's ripple parameters to that seed's .ac transfer from 10 kHz to 10 MHz.
+conductive part and a capacitive part, with one set of terms for each bw mode. At each corner and
+mode the model bench takes the ten mismatch seeds of the ripple row and fits the ripple terms to
+their envelope, the largest supply-to-differential transfer of any seed at each .ac frequency from
+10 kHz to 10 MHz. The fit lies on or above the envelope at every point, so at each frequency the
+model reads at most the worst seed's rejection. It reads less where the envelope takes a shape that
+the model's three independent ripple coefficients cannot follow, since a different seed is the
+worst in different parts of the band. A sawtooth's fall also passes the seeds' transfer above
+10 MHz, which rises towards a peak near 40 MHz, so where the model's own sawtooth estimate would
+read within 0.5 dB of the worst seed's at 200 kHz or 2.8 MHz, the bench raises the whole path
+further. Each heading gives that raise.
 
-Here the model runs in Icarus with a 20 mVpp sine on vdd, three points per decade, and its
-rejection is the supply amplitude over the differential output amplitude, both by correlation over
-whole periods. The seeds' columns come from the same run's .ac transfers. The worst seed has the
-lowest rejection at that frequency, which need not be the fitted one. The figure of the same
-name plots these rows, with the seeds at every .ac point.
+Here the model runs in Icarus with a 20 mVpp sine on vdd, three points per decade, built with both
+modes' parameters from the same corner. Its rejection is the supply amplitude over the differential
+output amplitude, both by correlation over whole periods. The seeds' columns come from the bench's
+.ac transfers, and the figure of the same name plots these rows with the seeds at every .ac point.
 
-The model's ripple path has three independent degrees of freedom (node 1's capacitive feed and node
-2's conductive feed give the same output), while the transistors' transfer also carries the
-common-mode loops' dynamics. The fit therefore misses the transfer near and above the filter's
-corner, by the worst fit error that each corner's heading gives (the bench's ripple_fit_error_db).
-Where the model reads more rejection than the transistors, it is optimistic, and the transistors'
-figures are the ones to design with.
+Each heading also gives the bench's sawtooth check. The transistors' figure is a 20 mVpp sawtooth
+transient of the seed with the least rejection at that frequency, and the model's optimism is the
+model's rejection of the same sawtooth less the transistors'. Rows model_ripple_optimism and
+wide_model_ripple_optimism hold it at 1 dB or less.
 
-## tt
+## tt, bw = 0
 
-Fitted seed 8, worst fit error 11.29 dB. Sawtooth check against the seed's transient: 76.1 dB (model) and 72.5 dB (transistors) at 200 kHz, 108.3 dB and 98.3 dB at 2.8 MHz.
+The model's transfer lies 0.04 to 1.94 dB above the seeds' envelope up to 10 MHz, with a raise of 0.04 dB for the sawtooth.
+Sawtooth at 200 kHz: seed 8 reads 68.7 dB and the model 67.6 dB (optimism -1.1 dB).
+Sawtooth at 2800 kHz: seed 8 reads 69.3 dB and the model 68.8 dB (optimism -0.5 dB).
 
-| Frequency | Model | Fitted seed | Worst seed | Best seed |
-|---|---|---|---|---|
-| 10 kHz | 74.6 dB | 76.6 dB | 75.9 dB | 104.6 dB |
-| 21.5 kHz | 74.6 dB | 76.4 dB | 75.9 dB | 99.9 dB |
-| 46.4 kHz | 74.6 dB | 76.0 dB | 75.6 dB | 93.8 dB |
-| 100 kHz | 74.4 dB | 74.4 dB | 74.4 dB | 91.6 dB |
-| 216 kHz | 73.9 dB | 70.6 dB | 70.6 dB | 89.7 dB |
-| 464 kHz | 77.8 dB | 71.5 dB | 69.5 dB | 81.8 dB |
-| 1000 kHz | 91.8 dB | 83.7 dB | 75.4 dB | 97.4 dB |
-| 2155 kHz | 107.6 dB | 97.1 dB | 80.6 dB | 98.9 dB |
-| 4630 kHz | 111.3 dB | 101.7 dB | 85.9 dB | 105.0 dB |
-| 10000 kHz | 109.8 dB | 98.3 dB | 91.9 dB | 109.6 dB |
+| Frequency | Model | Worst seed | Best seed |
+|---|---|---|---|
+| 10 kHz | 68.4 dB | 69.3 dB | 84.6 dB |
+| 21.5 kHz | 68.4 dB | 69.2 dB | 84.3 dB |
+| 46.4 kHz | 68.3 dB | 69.1 dB | 83.3 dB |
+| 100 kHz | 68.1 dB | 68.7 dB | 80.6 dB |
+| 216 kHz | 67.1 dB | 67.2 dB | 88.6 dB |
+| 464 kHz | 66.3 dB | 67.8 dB | 84.2 dB |
+| 1000 kHz | 68.2 dB | 68.4 dB | 95.1 dB |
+| 2155 kHz | 68.7 dB | 70.2 dB | 101.6 dB |
+| 4630 kHz | 68.8 dB | 70.7 dB | 92.3 dB |
+| 10000 kHz | 68.8 dB | 70.6 dB | 90.5 dB |
 
-## slow_cold
+## tt, bw = 1
 
-Fitted seed 8, worst fit error 12.34 dB. Sawtooth check against the seed's transient: 70.0 dB (model) and 68.3 dB (transistors) at 200 kHz, 107.4 dB and 95.6 dB at 2.8 MHz.
+The model's transfer lies 0.00 to 2.33 dB above the seeds' envelope up to 10 MHz, with a raise of 0.00 dB for the sawtooth.
+Sawtooth at 200 kHz: seed 1 reads 66.8 dB and the model 66.0 dB (optimism -0.8 dB).
+Sawtooth at 2800 kHz: seed 8 reads 69.5 dB and the model 68.2 dB (optimism -1.3 dB).
 
-| Frequency | Model | Fitted seed | Worst seed | Best seed |
-|---|---|---|---|---|
-| 10 kHz | 68.0 dB | 69.6 dB | 69.6 dB | 94.6 dB |
-| 21.5 kHz | 67.9 dB | 69.6 dB | 69.6 dB | 91.5 dB |
-| 46.4 kHz | 67.9 dB | 69.3 dB | 69.3 dB | 86.9 dB |
-| 100 kHz | 67.6 dB | 68.3 dB | 68.3 dB | 86.2 dB |
-| 216 kHz | 67.2 dB | 65.7 dB | 65.7 dB | 88.1 dB |
-| 464 kHz | 73.9 dB | 70.1 dB | 66.6 dB | 78.5 dB |
-| 1000 kHz | 88.4 dB | 82.9 dB | 72.3 dB | 99.6 dB |
-| 2155 kHz | 107.3 dB | 96.6 dB | 77.7 dB | 96.7 dB |
-| 4630 kHz | 111.2 dB | 99.7 dB | 83.0 dB | 99.7 dB |
-| 10000 kHz | 107.5 dB | 95.1 dB | 89.0 dB | 108.3 dB |
+| Frequency | Model | Worst seed | Best seed |
+|---|---|---|---|
+| 10 kHz | 67.2 dB | 69.3 dB | 84.6 dB |
+| 21.5 kHz | 67.2 dB | 69.3 dB | 84.4 dB |
+| 46.4 kHz | 67.2 dB | 69.2 dB | 83.4 dB |
+| 100 kHz | 67.1 dB | 68.9 dB | 81.0 dB |
+| 216 kHz | 66.8 dB | 67.9 dB | 80.3 dB |
+| 464 kHz | 65.6 dB | 65.6 dB | 77.3 dB |
+| 1000 kHz | 65.2 dB | 66.1 dB | 89.5 dB |
+| 2155 kHz | 67.4 dB | 68.5 dB | 87.8 dB |
+| 4630 kHz | 68.0 dB | 70.4 dB | 97.4 dB |
+| 10000 kHz | 68.2 dB | 70.5 dB | 93.9 dB |
 
-## fast_hot
+## slow_cold, bw = 0
 
-Fitted seed 8, worst fit error 9.36 dB. Sawtooth check against the seed's transient: 79.4 dB (model) and 74.5 dB (transistors) at 200 kHz, 106.2 dB and 98.8 dB at 2.8 MHz.
+The model's transfer lies 0.00 to 2.19 dB above the seeds' envelope up to 10 MHz, with a raise of 0.00 dB for the sawtooth.
+Sawtooth at 200 kHz: seed 1 reads 64.6 dB and the model 63.7 dB (optimism -0.9 dB).
+Sawtooth at 2800 kHz: seed 8 reads 66.4 dB and the model 65.3 dB (optimism -1.1 dB).
 
-| Frequency | Model | Fitted seed | Worst seed | Best seed |
-|---|---|---|---|---|
-| 10 kHz | 78.6 dB | 80.6 dB | 79.9 dB | 112.0 dB |
-| 21.5 kHz | 78.6 dB | 80.5 dB | 79.9 dB | 105.4 dB |
-| 46.4 kHz | 78.5 dB | 79.9 dB | 79.6 dB | 98.9 dB |
-| 100 kHz | 78.4 dB | 77.9 dB | 77.9 dB | 94.9 dB |
-| 216 kHz | 78.0 dB | 73.7 dB | 73.7 dB | 93.0 dB |
-| 464 kHz | 79.3 dB | 71.7 dB | 71.7 dB | 85.6 dB |
-| 1000 kHz | 91.4 dB | 83.0 dB | 77.2 dB | 95.9 dB |
-| 2155 kHz | 104.7 dB | 96.3 dB | 82.5 dB | 98.3 dB |
-| 4630 kHz | 109.8 dB | 103.0 dB | 87.9 dB | 111.1 dB |
-| 10000 kHz | 109.8 dB | 100.3 dB | 93.8 dB | 109.7 dB |
+| Frequency | Model | Worst seed | Best seed |
+|---|---|---|---|
+| 10 kHz | 63.5 dB | 63.7 dB | 82.7 dB |
+| 21.5 kHz | 63.4 dB | 63.7 dB | 82.8 dB |
+| 46.4 kHz | 63.4 dB | 63.6 dB | 83.2 dB |
+| 100 kHz | 63.1 dB | 63.2 dB | 85.3 dB |
+| 216 kHz | 62.3 dB | 62.5 dB | 79.1 dB |
+| 464 kHz | 63.4 dB | 64.6 dB | 79.5 dB |
+| 1000 kHz | 65.0 dB | 65.2 dB | 95.8 dB |
+| 2155 kHz | 65.2 dB | 67.1 dB | 97.8 dB |
+| 4630 kHz | 65.3 dB | 67.5 dB | 94.5 dB |
+| 10000 kHz | 65.3 dB | 67.5 dB | 94.8 dB |
+
+## slow_cold, bw = 1
+
+The model's transfer lies 0.10 to 2.76 dB above the seeds' envelope up to 10 MHz, with a raise of 0.10 dB for the sawtooth.
+Sawtooth at 200 kHz: seed 1 reads 62.1 dB and the model 61.6 dB (optimism -0.5 dB).
+Sawtooth at 2800 kHz: seed 8 reads 66.5 dB and the model 64.5 dB (optimism -2.0 dB).
+
+| Frequency | Model | Worst seed | Best seed |
+|---|---|---|---|
+| 10 kHz | 62.4 dB | 63.7 dB | 82.7 dB |
+| 21.5 kHz | 62.4 dB | 63.7 dB | 82.7 dB |
+| 46.4 kHz | 62.4 dB | 63.6 dB | 82.5 dB |
+| 100 kHz | 62.3 dB | 63.4 dB | 81.6 dB |
+| 216 kHz | 61.9 dB | 62.5 dB | 77.9 dB |
+| 464 kHz | 60.7 dB | 61.0 dB | 73.5 dB |
+| 1000 kHz | 61.9 dB | 62.7 dB | 86.9 dB |
+| 2155 kHz | 63.9 dB | 65.3 dB | 86.1 dB |
+| 4630 kHz | 64.4 dB | 67.1 dB | 95.8 dB |
+| 10000 kHz | 64.5 dB | 66.9 dB | 100.9 dB |
+
+## fast_hot, bw = 0
+
+The model's transfer lies 0.44 to 2.01 dB above the seeds' envelope up to 10 MHz, with a raise of 0.44 dB for the sawtooth.
+Sawtooth at 200 kHz: seed 8 reads 70.8 dB and the model 69.5 dB (optimism -1.3 dB).
+Sawtooth at 2800 kHz: seed 8 reads 71.2 dB and the model 70.4 dB (optimism -0.7 dB).
+
+| Frequency | Model | Worst seed | Best seed |
+|---|---|---|---|
+| 10 kHz | 70.4 dB | 72.3 dB | 90.4 dB |
+| 21.5 kHz | 70.3 dB | 72.3 dB | 89.9 dB |
+| 46.4 kHz | 70.3 dB | 72.2 dB | 88.1 dB |
+| 100 kHz | 70.2 dB | 71.7 dB | 84.0 dB |
+| 216 kHz | 69.6 dB | 70.3 dB | 85.4 dB |
+| 464 kHz | 68.2 dB | 70.2 dB | 85.7 dB |
+| 1000 kHz | 69.6 dB | 70.2 dB | 95.5 dB |
+| 2155 kHz | 70.3 dB | 72.0 dB | 108.5 dB |
+| 4630 kHz | 70.4 dB | 72.5 dB | 94.3 dB |
+| 10000 kHz | 70.4 dB | 72.2 dB | 91.5 dB |
+
+## fast_hot, bw = 1
+
+The model's transfer lies 0.12 to 2.27 dB above the seeds' envelope up to 10 MHz, with a raise of 0.12 dB for the sawtooth.
+Sawtooth at 200 kHz: seed 1 reads 69.6 dB and the model 68.6 dB (optimism -1.0 dB).
+Sawtooth at 2800 kHz: seed 8 reads 70.9 dB and the model 70.4 dB (optimism -0.5 dB).
+
+| Frequency | Model | Worst seed | Best seed |
+|---|---|---|---|
+| 10 kHz | 70.1 dB | 72.3 dB | 90.4 dB |
+| 21.5 kHz | 70.0 dB | 72.3 dB | 89.9 dB |
+| 46.4 kHz | 70.0 dB | 72.2 dB | 88.2 dB |
+| 100 kHz | 70.0 dB | 72.0 dB | 84.3 dB |
+| 216 kHz | 69.8 dB | 71.0 dB | 81.3 dB |
+| 464 kHz | 68.9 dB | 69.1 dB | 82.1 dB |
+| 1000 kHz | 67.4 dB | 69.0 dB | 87.7 dB |
+| 2155 kHz | 69.4 dB | 70.3 dB | 90.2 dB |
+| 4630 kHz | 70.2 dB | 72.2 dB | 100.5 dB |
+| 10000 kHz | 70.4 dB | 72.2 dB | 96.1 dB |
 
 ## Run
 
-Made by `make model-sweep` (model/model_sweep.py) with signoff/arrevo.toml, at commit 8bc10d3, on 2026-12-23.
-Every corner ran.
+Made by `make model-sweep` (model/model_sweep.py) with signoff/arrevo.toml at bw = 0 and signoff/wide.toml at bw = 1, at commit 26cf8a2 with local changes, on 2026-12-24.
+Every corner ran in both modes.
