@@ -44,6 +44,7 @@ include rtl/rtl.mk
 include flow/flow.mk
 include model/model.mk
 include benches/sar.mk
+include benches/datasheet.mk
 
 test: test-tools test-rtl
 

@@ -1,12 +1,12 @@
 Arrevo linearity with supply ripple present
 .include ../netlist/arrevo_filter.spice
 .include fixture.spice
-.param vdd=1.8 ripple_hz=200k bw=0 tone_hz=50k settle=10u
+.param vdd=1.8 ripple_hz=200k bw=0 tone_hz=50k settle=10u tone_vpp=0.2 ripple_vpp=0.02
 .csparam tstop={settle + 2/tone_hz}
 .csparam tstart={settle}
 
-* 20 mVpp sawtooth on the rail with a 2% reset, converter output resistance 0.5 Ohm
-vrail railsrc 0 pwl(0 {vdd-0.01} {0.98/ripple_hz} {vdd+0.01} {1/ripple_hz} {vdd-0.01}) r=0
+* 20 mVpp sawtooth on the rail (ripple_vpp) with a 2% reset, converter output resistance 0.5 Ohm
+vrail railsrc 0 pwl(0 {vdd-ripple_vpp/2} {0.98/ripple_hz} {vdd+ripple_vpp/2} {1/ripple_hz} {vdd-ripple_vpp/2}) r=0
 rrail railsrc rail 0.5
 vref refrail 0 {vdd}
 xref refrail iref bench_iref
@@ -21,9 +21,9 @@ xpre rail 0 pre bench_buffer
 vbw bwset 0 {bw*vdd}
 xbw rail bwset bw bench_buffer
 
-* tone, 200 mVpp differential
-vip sp 0 sin(0.9 0.05 {tone_hz})
-vin sn 0 sin(0.9 -0.05 {tone_hz})
+* tone, 200 mVpp differential (tone_vpp)
+vip sp 0 sin(0.9 {tone_vpp/4} {tone_hz})
+vin sn 0 sin(0.9 {-tone_vpp/4} {tone_hz})
 rip sp inp 5k
 rin sn inn 5k
 
