@@ -10,7 +10,7 @@ OFFSET_SEEDS := 20
 
 LINEARITY_RUNS := build/linearity
 LINEARITY_CORNERS := tt,slow_cold,fast_hot
-LINEARITY_VPP := 0.2,0.4,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8
+LINEARITY_VPP := 0.2,0.4,0.6,0.7,0.75,0.8,0.85,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8
 
 .PHONY: offset linearity
 

@@ -86,9 +86,32 @@ def test_falling_crossing_only(tmp_path, run_tool):
     noise_folder(tmp_path / "noise", {"tt": 100.0})
     result, table = run_table(run_tool, tmp_path)
     assert result.code == 0, result.stderr
-    row = summary_row(table.read_text(), "tt")
+    text = table.read_text()
+    row = summary_row(text, "tt")
     assert row[2] == "0.30 Vpp"
+    assert "does not fall steadily" not in text
     assert row[3] == f"{0.8 + 0.5 / 1.5 * 0.2:.2f} Vpp"
+
+
+# A notch in the worst harmonic lifts SFDR between two points before the crossing
+def test_dip_before_the_crossing_is_noted(tmp_path, run_tool):
+    amplitudes = AMPLITUDES + [1.2]
+    sweep_folder(tmp_path / "sweep", "tt", sfdr=[50.0, 42.0, 41.0, 45.0, 44.0, 30.0],
+                 relative=[0.0, 0.0, 0.0, 0.0, -0.5, -1.5], amplitudes=amplitudes)
+    noise_folder(tmp_path / "noise", {"tt": 150.0})
+    result, table = run_table(run_tool, tmp_path, amplitudes=amplitudes)
+    assert result.code == 0, result.stderr
+    text = table.read_text()
+    assert summary_row(text, "tt")[2] == "1.06 Vpp"
+    assert "dips to 41.0 dB at 0.6 Vpp, 1.0 dB over" in " ".join(text.split())
+
+
+def test_steady_fall_has_no_note(tmp_path, run_tool):
+    sweep_folder(tmp_path / "sweep", "tt")
+    noise_folder(tmp_path / "noise", {"tt": 150.0})
+    result, table = run_table(run_tool, tmp_path)
+    assert result.code == 0, result.stderr
+    assert "does not fall steadily" not in table.read_text()
 
 
 @pytest.mark.parametrize("first, second", [("tt", "slow_cold"), ("slow_cold", "tt")])
