@@ -40,8 +40,9 @@ CLAMP_W, CLAMP_L = 1, 0.15
 DECAP_W, DECAP_L = 10, 10
 
 INV_W, INV_L = 1, 1
-SWITCH_N_W, SWITCH_N_L = 2, 0.15
+SWITCH_N_W, SWITCH_N_L, SWITCH_N_FINGERS = 2, 0.15, 24
 SWITCH_P_W, SWITCH_P_L = 4, 0.35
+EQUALIZER_W, EQUALIZER_L = 4, 0.35
 BANK_SWITCH_W, BANK_SWITCH_L = 6, 0.15
 BANK_RESET_W, BANK_RESET_L = 1, 0.15
 
@@ -459,13 +460,26 @@ def bias():
 
 
 def precharge():
-    """Transmission gates sharing their vcm strip, between dummies of their own size, so that both outputs have
-    the same neighbours. The inverter that drives pre_b sits in the bias rows."""
+    """Switches to vcm and the p/n equalizer, each row mirrored about its middle with outp and outn swapped, so
+    that both outputs have the same neighbours. The inverter that drives pre_b sits in the bias rows."""
     kind, w, l = "nfet_01v8_lvt", SWITCH_N_W, SWITCH_N_L
-    lower = mos_block([[dummy(kind, w, l, "vss"), segment(kind, w, l, ["outp", "vcm", "outn"], ["pre"] * 2, "bar"), dummy(kind, w, l, "vss")]],
-                      "p", orders=[["vss", "outp", "vcm", "outn", "vss"]])
-    kind, w, l = "pfet_01v8_lvt", SWITCH_P_W, SWITCH_P_L
-    upper = mos_block([[dummy(kind, w, l, "vdd"), segment(kind, w, l, ["outp", "vcm", "outn"], ["pre_b"] * 2, "bar"), dummy(kind, w, l, "vdd")]],
+    strips = ["vcm"]
+    for net in ("outp", "outn"):
+        strips += [net, "vcm"] * (SWITCH_N_FINGERS // 2)
+    switches = segment(kind, w, l, strips, ["pre"] * 2 * SWITCH_N_FINGERS, "bar")
+
+    # The vcm bus sits on top, so that the vcm strips cross neither output bus. Between the two outputs they
+    # put 1.2 fF more of vcm on outn, and the macro lost 3 dB of its ripple symmetry.
+    lower = mos_block([[dummy(kind, w, l, "vss"), switches, dummy(kind, w, l, "vss")]],
+                      "p", orders=[["vss", "outp", "outn", "vss", "vcm"]])
+
+    # Equalizer halves on either side of the pfet switches, both turned the same way, so that the mirror image
+    # of each, with outp and outn swapped, is the other.
+    kind, w, l = "pfet_01v8_lvt", EQUALIZER_W, EQUALIZER_L
+    halves = [segment(kind, w, l, ["outp", "outn"], ["pre_b"], "bar") for _ in range(2)]
+    kind, w, l = "pfet_01v8", SWITCH_P_W, SWITCH_P_L
+    switches = segment(kind, w, l, ["outp", "vcm", "outn"], ["pre_b"] * 2, "bar")
+    upper = mos_block([[dummy(kind, w, l, "vdd"), halves[0], switches, halves[1], dummy(kind, w, l, "vdd")]],
                       "n", orders=[["vdd", "vss", "outp", "vcm", "outn", "vss", "vdd"]])
     return lower, upper
 
