@@ -66,9 +66,11 @@ signoff: all
 PLOT_RUNS := build/plots
 datasheet-plots: all
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	# at bw = 1 the specification's cutoff row misses by design, so that run's exit status is not
+	# used; the plot script refuses any run that left no response
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) ac --corner $$corner --out $(PLOT_RUNS)/ac_$$corner || exit 1; \
-	  signoff sim $(CONFIG) ac --corner $$corner --at bw=1 --out $(PLOT_RUNS)/ac_$${corner}_bw1 || exit 1; \
+	  signoff sim $(CONFIG) ac --corner $$corner --at bw=1 --out $(PLOT_RUNS)/ac_$${corner}_bw1 || true; \
 	done
 	signoff sim $(CONFIG) wake --corner slow_cold --out $(PLOT_RUNS)/wake_slow_cold
 	signoff sim signoff/wide.toml mode --corner slow_cold --out $(PLOT_RUNS)/mode_slow_cold

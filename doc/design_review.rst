@@ -134,12 +134,12 @@ node.
      - Covered by
    * - fs, 85 C, in power-down: the vdd pin draws 62 nA at 1.62 V and at 1.98 V, against 18.5 nA at ff. The PMOS loads and cascodes (gates at vdd) leak about 7.7 nA into each output node, and the precharge gates carry it to vcm. The stretch figure of 20 nA holds only at ff
      - moderate
-     - The power-down row runs in the crossings configuration at 85 C for ff, fs, sf, ss and tt at both supply ends, and the datasheet states the worst process (fs, 62.0 nA). Cutting the leak itself, with a target of 30 nA at every process, belongs to the sleep state of the mode changes and is not done yet.
-     - row powerdown_current of the crossings configuration
+     - Precharge is low in sleep and rises with wake, so the nodes float up with no path to vcm, and the precharge switches no longer leak there: standard-Vt PMOS devices, and lvt NMOS devices whose gate then sits 0.9 V below vcm. Every process draws under 2 nA at 85 C on the crossings schematic.
+     - rows powerdown_current and powerdown_current_target (30 nA) of the crossings configuration, at 85 C for ff, fs, sf, ss and tt at both supply ends
    * - fast_hot, 200 kHz: the model reads 77.1 dB of ripple rejection against 74.1 dB from the transistors' transient on the same seed (slow_cold 1.1 dB, tt 2.0 dB optimistic), so a chip simulation on the model under-counts the ripple
      - moderate
-     - The ripple path is to be fitted so that the model is never more than 1 dB optimistic at 200 kHz and 2.8 MHz at any corner. Not done yet, and on the extracted macro the model reads up to 5.0 dB (200 kHz) and 11.8 dB (2.8 MHz) too much rejection.
-     - a row of the model bench on its optimism in dB (not built yet)
+     - The ripple path is fitted on or above the envelope of the ten seeds' supply transfers and raised where the model's sawtooth estimate comes near the worst seed's, so the model reads less rejection than the transistors' worst seed at 200 kHz and 2.8 MHz, at every corner in both modes.
+     - rows model_ripple_optimism of the arrevo configuration and wide_model_ripple_optimism of the wide configuration
 
 Plan for the whole macro and the bandwidth modes
 ------------------------------------------------
@@ -164,7 +164,7 @@ and arithmetic only.
    * - wake high, ready at 7.75 us, clock gated off, then wide rises: bw stays 0 and ready stays 1, so a 2 Mb/s packet meets the 1 Mb/s filter with ready asserted
      - serious
      - Ready drops at once, without a clock, whenever wide differs from the applied bw. The clock must run from any change of wide until ready.
-     - a sequencer bench case that stops the clock after ready and toggles wide (not built yet)
+     - the sequencer benches' case that stops the clock after ready and changes wide, in row sequencer_bench
    * - the bias clamp and balance MIM faults patch only netlists, so once the bias block and the top level have their layout keys every bench simulates the extracted blocks and the rows pass under the faults
      - serious
      - A circuit slip in a drawn block is one patch to both its netlist and its layout script, LVS-clean, so that the extracted figure moves.
@@ -172,7 +172,7 @@ and arithmetic only.
    * - wide changes one cycle before ready: two synchroniser edges and a fresh 16 + 44 count put ready 123 edges (15.4 us) after wake
      - moderate
      - The wake time holds with wide steady from the rising wake until ready. A change restarts the count, and ready comes at most 62 cycles after it, which the datasheet states.
-     - sequencer bench cases and the mode change row of the wide configuration (not built yet)
+     - the sequencer benches' cases of a change during precharge and during settling, and rows wide_mode_time and wide_mode_precharge_lead of the wide configuration
    * - the bias block's five ideal wire capacitors make its LVS fail once it is drawn, and a top level left schematic without its loads would run with no routing estimate
      - moderate
      - Each drawn block loses its wire loads, and extraction gives the wiring.
@@ -213,8 +213,8 @@ amplitude, and a SAR ADC's sampling capacitor on the outputs.
      - rows sar_droop and sar_droop_hot of the arrevo configuration, on the whole extracted macro at 16 MS/s
    * - tt, 20 fixed seeds: 4.7 mV rms and 10.9 mV worst differential output offset on the whole macro, against 3.3 mV rms with only the section extracted. A tail mismatch is a differential current, and nothing states the offset
      - moderate
-     - The datasheet is to state the offset over at least 20 seeds, buffer included. Not done yet.
-     - a make target whose run the datasheet names (not built yet)
+     - The datasheet states the offset over 20 seeds, buffer included, in both modes.
+     - `make offset`, whose table the datasheet cites
    * - the macro is 0.345 mm2 against 0.30 mm2, and most of each section is routing channels between device rows
      - moderate
      - The section was redrawn with the bandwidth bank in a shorter middle tier, 314.3 x 387.5 um (0.122 mm2), and the macro is 656.7 x 506.4 um (0.333 mm2). The 0.10 mm2 section needs a new floorplan of its lower rows, which is not done (signoff/pending).

@@ -62,27 +62,28 @@ def magnitude(pyplot, runs, label, out):
     figure.savefig(os.path.join(out, "magnitude.png"), dpi=110)
 
 
-def wake(pyplot, runs, corner, temperature, label, out):
-    path = os.path.join(runs, f"wake_{corner}", "spec", "wake", f"{corner}_temp_{temperature}",
-                        "wake_wave.txt")
-    names, data = read_table(path, 8)
+def transient(pyplot, path, logic_names, reference, out_name, label, out):
+    """Logic traces above, the pins, their common mode and a reference below."""
+    names, data = read_table(path, len(logic_names) + 4)
     time = data[:, 0] * 1e6
     column = {name: index for index, name in enumerate(names)}
-    figure, (logic, analog) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
-                                              gridspec_kw={"height_ratios": [1, 2]})
-    for offset, name in enumerate(("v(wake)", "v(en)", "v(pre)", "v(ready)")):
+    for name in (*logic_names, "v(outp)", "v(outn)", reference):
         if name not in column:
             raise PlotError(f"{path}: no column {name}")
+    figure, (logic, analog) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
+                                              gridspec_kw={"height_ratios": [1, 2]})
+    top = len(logic_names) - 1
+    for offset, name in enumerate(logic_names):
         trace = data[:, column[name]]
-        logic.plot(time, trace / max(np.max(trace), 1e-3) * 0.8 + 1.2 * (3 - offset),
-                   linewidth=1.0)
-        logic.text(-0.4, 1.2 * (3 - offset) + 0.3, name[2:-1], fontsize=7, ha="right")
+        logic.plot(time, trace / max(np.max(trace), 1e-3) * 0.8 + 1.2 * (top - offset), linewidth=1.0)
+        logic.text(-0.4, 1.2 * (top - offset) + 0.3, name[2:-1], fontsize=7, ha="right")
     logic.set_yticks([])
     common = (data[:, column["v(outp)"]] + data[:, column["v(outn)"]]) / 2
     analog.plot(time, data[:, column["v(outp)"]], linewidth=1.0, label="outp")
     analog.plot(time, data[:, column["v(outn)"]], linewidth=1.0, label="outn")
     analog.plot(time, common, linewidth=0.8, label="common mode")
-    analog.plot(time, data[:, column["v(vcmsrc)"]], ":", color="0.4", linewidth=0.8, label="vcm")
+    analog.plot(time, data[:, column[reference]], ":", color="0.4", linewidth=0.8,
+                label="vcm" if reference == "v(vcmsrc)" else "vcm pin")
     analog.set_xlabel("time (us)")
     analog.set_ylabel("V")
     analog.set_xlim(0, time[-1])
@@ -90,38 +91,19 @@ def wake(pyplot, runs, corner, temperature, label, out):
     analog.legend(fontsize=7)
     footer(figure, label)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(os.path.join(out, "wake.png"), dpi=110)
+    figure.savefig(os.path.join(out, out_name), dpi=110)
+
+
+def wake(pyplot, runs, corner, temperature, label, out):
+    path = os.path.join(runs, f"wake_{corner}", "spec", "wake", f"{corner}_temp_{temperature}",
+                        "wake_wave.txt")
+    transient(pyplot, path, ("v(wake)", "v(en)", "v(pre)", "v(ready)"), "v(vcmsrc)", "wake.png", label, out)
 
 
 def mode(pyplot, runs, corner, temperature, label, out):
     path = os.path.join(runs, f"mode_{corner}", "spec", "mode", f"{corner}_temp_{temperature}",
                         "mode_wave.txt")
-    names, data = read_table(path, 7)
-    time = data[:, 0] * 1e6
-    column = {name: index for index, name in enumerate(names)}
-    for name in ("v(wide)", "v(pre)", "v(bw)", "v(ready)", "v(outp)", "v(outn)", "v(vcm)"):
-        if name not in column:
-            raise PlotError(f"{path}: no column {name}")
-    figure, (logic, analog) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
-                                              gridspec_kw={"height_ratios": [1, 2]})
-    for offset, name in enumerate(("v(wide)", "v(pre)", "v(bw)", "v(ready)")):
-        trace = data[:, column[name]]
-        logic.plot(time, trace / max(np.max(trace), 1e-3) * 0.8 + 1.2 * (3 - offset), linewidth=1.0)
-        logic.text(-0.4, 1.2 * (3 - offset) + 0.3, name[2:-1], fontsize=7, ha="right")
-    logic.set_yticks([])
-    common = (data[:, column["v(outp)"]] + data[:, column["v(outn)"]]) / 2
-    analog.plot(time, data[:, column["v(outp)"]], linewidth=1.0, label="outp")
-    analog.plot(time, data[:, column["v(outn)"]], linewidth=1.0, label="outn")
-    analog.plot(time, common, linewidth=0.8, label="common mode")
-    analog.plot(time, data[:, column["v(vcm)"]], ":", color="0.4", linewidth=0.8, label="vcm pin")
-    analog.set_xlabel("time (us)")
-    analog.set_ylabel("V")
-    analog.set_xlim(0, time[-1])
-    analog.grid(True, linewidth=0.3)
-    analog.legend(fontsize=7)
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(os.path.join(out, "mode.png"), dpi=110)
+    transient(pyplot, path, ("v(wide)", "v(pre)", "v(bw)", "v(ready)"), "v(vcm)", "mode.png", label, out)
 
 
 def sfdr_spectrum(pyplot, runs, corner, tone, periods, label, out):

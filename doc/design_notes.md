@@ -10,6 +10,10 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **CI took 39.0 minutes and 251 core-minutes, over its 30 minutes and 150 core-minutes.** Three things cost most of it. The benches' 8 MHz clock ran through every transient, and each of its 1 ns edges cost about 50 timepoints although nothing but the co-simulated sequencer sees it: the power-down bench took 8206 timepoints in 20 us with the clock and 1058 without it. The clock now runs for a set number of cycles (past ready) and then rests low, as a gated chip clock does. The ripple bench ran 10 us after 10 us of settling at steps of at most 5 ns. It now measures two ripple periods after 5 us, at steps of at most 20 ns or a fiftieth of a period, which read the same rejection within 0.1 dB on every seed at tt and slow_cold, lower where they differ (830 timepoints against 4094 at 200 kHz). A shorter settling time in the SFDR bench read up to 0.45 dB more SFDR, so it stays at 10 us, but its steps went from 10 to 20 ns, which read the same SFDR within 0.004 dB. A clean clone's CI at bd8e9bd took 24.0 minutes and 136 core-minutes, with every row's worst figure within 0.03 dB of before.
 
+**The bench clock's 20 fF node doubled the timepoints of every clocked transient.** With the clock's 1 kOhm source it made a 20 ps time constant at each 1 ns edge, and a power-down run with 160 clock periods took 8349 timepoints with it and 4553 without it. Nothing but the co-simulated sequencer reads that node, so it has no capacitor now, and the wake figures are the same within 0.2 ns.
+
+**A bw change one cycle early moved no figure of the mode change.** bw switching at the same edge as precharge leaves the plates and nodes to the precharge, which resets them within the 16 cycles, so the time, the errors at ready and the excursion read the same as without the slip. The mode testbench therefore also measures precharge's lead over bw at the macro's pins (about 120 ns against -3 ns under the slip), and a row holds it to half a clock period.
+
 **The supply sawtooth was a step.** `pulse()` with a zero pulse width and rise plus fall equal to the period held the top through the fall time and dropped 20 mV at the period boundary. The fall became `0.02/ripple_hz - 1p` with a 1 ps pulse width, which gives the intended 2% linear reset. That 1 ps corner later showed up as a cost: after each breakpoint ngspice restarts at a tenth of the gap to the next one, so every period began with a 0.1 ps step. A repeating PWL (`r=0`) draws the same sawtooth within 3 uV with two corners a period, and an SFDR run with 2.8 MHz ripple read the same SFDR in 3645 timepoints instead of 6025.
 
 ## Sequencer
@@ -72,6 +76,10 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **The ripple path fits the worst seed to within a few dB only.** The model injects the supply deviation into both integrating nodes, with a conductive and a capacitive part, and only three of those four terms are independent at the output. The transistors' transfer also carries the common-mode loops' dynamics. The fit to the seed with the largest transfer at 200 kHz is off by 2.0 to 4.1 dB at its worst point (near the cutoff). Against that seed's sawtooth transient the model reads 1.1 to 3.0 dB too much rejection at 200 kHz and 1.3 to 1.4 dB too little at 2.8 MHz. Richer numerators did not bring the fit under about 2.5 dB, so the model stays as it is, and the datasheet quotes the transistors' ripple figures.
 
+**On the extracted macro with the buffer the single-seed fit turned optimistic.** The supply transfer is now nearly flat up to 10 MHz (about 70 dB), and the worst seed changes across the band (seed 1 below the cutoff, seed 8 above it). Fitted to seed 1 at 200 kHz, the model read 0.2 to 1.8 dB more rejection than the transistors at 200 kHz and 1.0 to 4.9 dB more at 2.8 MHz over the three corners in both modes. The fit now targets the envelope of the ten seeds (their largest transfer at each frequency, 10 kHz to 100 MHz) and stays on or above it. A real pole for a direct output path only narrowed the spread from 1.6 to 2.7 dB to 1.2 to 2.2 dB, so the four terms stay.
+
+**The envelope fit was still optimistic under a planted fault.** The seeds' transfer rises again above 10 MHz towards a peak near 40 MHz, and a sawtooth's fast reset passes through it. With the balance MIMs at their old size the model read 4.1 dB too much rejection at 2.8 MHz. The bench now estimates each seed's sawtooth rejection from its .ac transfer (within 0.03 dB of the transient at 200 kHz and 0.18 dB at 2.8 MHz once the .ac sweep reaches 100 MHz) and raises the fit wherever the model's own estimate comes within 0.5 dB of the worst seed's. The model is then 0.5 to 2.0 dB pessimistic at both sawtooth frequencies, at every corner in both modes.
+
 ## Sequencer bench
 
 **A typical model passes a ready count that is too short.** Around a model at the typical cutoff a count cut from 44 to 30 still met 2 mV at ready (1.14 mV). The bench runs the model at the slowest cutoff that the specification allows (0.35 MHz, Q = 1), and checks the output from ready onwards as well as at the edge, because at counts of 28 and 30 the ringing crosses near its final value at ready and undershoots by 2.65 mV half a microsecond later. The bench also holds the wake budget of 1 mV, so it catches a cut from 44 to 40.
@@ -79,6 +87,10 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 ## Sequencer flow
 
 **The sequencer's leakage read low with three corners loaded.** With ff_100C_1v95 loaded as a third corner next to the slow and fast libraries, OpenSTA gave 618 nW, of which 249 nW for the flip-flops, while the library's own tables add up to about 357 nW for them. The flow script now reads leakage in a session of its own with only ff_100C_1v95 loaded, which gives 729 nW.
+
+**A combinational precharge failed setup by 18.6 ns.** Precharge low in sleep made it follow wake and rst_n through gates, and those paths met the 10 ns bound on the asynchronous inputs plus the outputs' 25 ns external budget. The constraints now bound paths from wake, rst_n and wide to the outputs at 35 ns, which keeps 10 ns inside the block.
+
+**bw must follow wide in sleep without a clock.** That needs a flip-flop with both an asynchronous set and clear. read_slang takes only one asynchronous control per flip-flop, Yosys left an asynchronous-load flip-flop unmapped, and a latch left OpenSTA with an unclocked pin. The kit's sky130_fd_sc_hd__dfbbp_1 is placed by hand under `SYNTHESIS`, with a behavioural model of it for simulation.
 
 ## Drawn bias block
 
@@ -157,3 +169,13 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 **The new bank's equal line counts left outn 3.3 fF heavier to vss.** The old array had three outp lines and two outn lines, which offset about 2.7 fF that the rest of the section puts on outn. With six lines of each, column 0's vss strip now ends 0.2 um from the outer outp line, which brings the difference to 0.2 fF. The top level's piece of outn under section 1's lines across section 2 went too, since each of midp and midn now crosses as many outp lines as outn lines.
 
 **The `full` line needed a track of its own down the left channel.** Every left track was taken through the bias rows, and with the channel where it was the section came out 1.4 um wider. The left channel now sits 1.6 um from the tails' ring instead of 3.0 um, and the top level's constants for the left trunks moved with it.
+
+## Sleep
+
+**With precharge released in sleep the power-down current did not move.** At fs, 1.98 V and 85 C the nodes floated up to about 1.77 V and the current stayed at 61.7 nA against 63.4 nA, because the off precharge switches (pfet_01v8_lvt and nfet_01v8_lvt) leaked the PMOS loads' current into vcm as the closed ones had. An lvt pfet whose node floats to vdd has no gate drive to hold it off, and at fs and 85 C a 4/0.35 one leaked 0.8 uA there. The pfets are now standard Vt, 4/0.35 (4/0.15 leaks 13 nA at ff), and the nfets stay lvt, since their gate then sits 0.9 V below vcm. Every process now draws 1.5 to 1.9 nA at 85 C on the crossings schematic.
+
+**Standard-Vt switches of the old size left the nodes 76 to 119 mV apart at release.** At ss, 1.62 V and -40 C only the nfet conducts near vcm, and the bias start-up lifts the common mode about 0.3 V under precharge. A standard-Vt nfet of 2/0.15 with a 40/0.35 pfet, and standard-Vt switches with a 4/0.35 equaliser, both left the bias lines 1.2 to 1.9% and the common mode 8 to 9 mV off at release. An lvt pfet of 4/2 leaked 20.8 nA at fs. With a wide lvt nfet the bias lines at release were 1.8, 0.18 and 0.15% off at 2, 8 and 16 um on the schematic, but on the extracted macro at slow_cold and -40 C 16 um still left them 2.9% off and the common mode 10 to 12 mV off. At 48, 64 and 96 um they were 0.49, 0.33 and 0.25% off, with 3.4, 4.4 and 6.1 mV of excursion after release from the switch's charge, so the nfets are 48/0.15.
+
+**The wide switches alone left p and n 7 to 9 mV apart at release, cold.** Near vcm at -40 C the switches take the transconductors' differential current only with a few mV between the nodes. An lvt pfet of 8/0.35 between outp and outn under precharge holds them within 3 mV, and in sleep both of its ends float up together, so it draws nothing.
+
+**The first layout of the wider switches cost 3 dB of the macro's symmetry.** The vcm strips put 1.16 fF more on outn than on outp. With the vcm bus at the top of the nfet row the difference is 0.06 fF and the symmetry is back within 1.3 dB of before.
