@@ -1,7 +1,10 @@
 """Figures printed in the run folders of `signoff sim`."""
 
-import math
-import re
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import model_fit  # noqa: E402
 
 
 class RunError(Exception):
@@ -28,17 +31,10 @@ def read(path):
 
 def printed(path, name):
     """The one number that a log holds as `name = number`."""
-    text = read(path)
-    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.M)
-    if len(matches) != 1:
-        raise RunError(f"{path}: {name} printed {len(matches)} times, expected once")
     try:
-        value = float(matches[0])
-    except ValueError:
-        raise RunError(f"{path}: {name} = {matches[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise RunError(f"{path}: {name} is {value}")
-    return value
+        return model_fit.printed_value(read(path), name)
+    except model_fit.MeasurementError as error:
+        raise RunError(f"{path}: {error}") from None
 
 
 def number(text, folder):
