@@ -40,7 +40,11 @@ module arrevo_sequencer (
   // Sleep is entered without a clock edge. The release of clear_n is asynchronous to clk, but only
   // the first synchroniser stages can change on the edge that follows it, because every other
   // flip-flop holds its value until bias_en rises.
-  assign clear_n = rst_n & wake;
+  // clear_n is driven by always_comb, not assign, because the flip-flops below clear on its falling
+  // edge while the kit's cells clear on the level. An assign can hold clear_n low from time zero
+  // with no edge, and the flip-flops then keep their X. always_comb runs once at time zero after
+  // every always block is waiting, so they see clear_n fall from X.
+  always_comb clear_n = rst_n & wake;
 
   // Wake synchroniser, second stage is bias_en
   always_ff @(posedge clk or negedge clear_n) begin

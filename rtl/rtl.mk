@@ -13,16 +13,16 @@ build/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB) tb/sequencer_harness.sv
 	iverilog -g2012 -I tb -o build/sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_TB)
 
 # vvp exits 0 even when checks fail, so the closing lines decide.
-# The bench around the model is built and run by the same script as signoff's logic bench.
-.PHONY: test-rtl test-rtl-model
-test-rtl-model:
+# The benches around the model and from time zero are built and run by signoff's logic bench script.
+.PHONY: test-rtl test-rtl-logic
+test-rtl-logic:
 	@mkdir -p build
-	sh tb/run_model_tb.sh build/sequencer_model_tb > build/sequencer_model_tb.counts; status=$$?; \
-	  cat build/sequencer_model_tb.counts; \
-	  test $$status -eq 0 && grep -Eq '^failures = 0$$' build/sequencer_model_tb.counts && \
-	  grep -Eq '^unknown_outputs = 0$$' build/sequencer_model_tb.counts
+	sh tb/run_logic.sh build/sequencer_logic > build/sequencer_logic.counts; status=$$?; \
+	  cat build/sequencer_logic.counts; \
+	  test $$status -eq 0 && grep -Eq '^failures = 0$$' build/sequencer_logic.counts && \
+	  grep -Eq '^unknown_outputs = 0$$' build/sequencer_logic.counts
 
-test-rtl: build/sequencer_tb.vvp test-rtl-model
+test-rtl: build/sequencer_tb.vvp test-rtl-logic
 	vvp -n build/sequencer_tb.vvp > build/sequencer_tb.log; status=$$?; \
 	  cat build/sequencer_tb.log; \
 	  test $$status -eq 0 && grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/sequencer_tb.log

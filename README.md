@@ -70,13 +70,13 @@ The [datasheet](doc/datasheet.md) gives every row with its corner and source, th
 | SAR droop at 16 MS/s (the project's own row) | at most 0.2 dB, 400 kHz | 0.111 dB | at most 0.2 dB, 800 kHz | 0.106 dB |
 | model cutoff against the transistors | at most 5% | 0.24% | at most 5% | 0.41% |
 | model's ripple rejection less the transistors' worst seed, 200 kHz and 2.8 MHz | at most 1 dB | -0.63 dB | at most 1 dB | -0.58 dB |
-| sequencer bench around the model, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | |
+| sequencer benches around the model and from time zero, failed checks; unknown outputs after reset | 0; 0 | 0; 0 | | |
 | sequencer setup and hold slack, 5% derate | at least 0 ns | 5.63 and 0.156 ns | | |
 | sequencer routing and antenna violations | 0 | 0 | | |
 
 Against the macro before the sleep and mode changes (commit 2f47c78), power-down fell from 20.3 to 1.95 nA at fast_hot and from 63.4 to 1.92 nA at the worst process, because precharge is now low in sleep and its switches no longer leak there. Their wider NMOS devices and the new equaliser add capacitance to each node: the cutoff fell by about 0.4% (3.3% and 4.2% inside the window's ends, 3.8% and 3.8% before), SFDR fell from 63.9 to 61.2 dB at bw = 0 (between those runs the supply sawtooth also became a repeating PWL, which read the same SFDR in the one run compared; the cause was not isolated further), ripple rejection rose from 64.6 to 66.4 dB, and the model's cutoff error stayed at 0.24%. At each wake the precharge now pulls the four integrating nodes from where they floated in sleep (near vdd hot, 0.4 to 0.6 V cold) to vcm through the vcm pin, which steps by up to +683 mV (fast_hot, 85 C) or -429 mV (slow_cold, -40 C) through the benches' 1 kOhm source and is back within 1 mV about 0.5 us later, well before the release at 3.25 us. At bw = 1 the CMFB loop crosses over at about 1.6 MHz and keeps 57.0 degrees at fast_hot, which meets the 45 degree row but misses the plan's 60 degree target (signoff/pending says so). In power-down the buffer's outputs are not held and drift up towards vdd. They return to vcm about 1 us after en rises, before precharge is released, so the pins carry no valid level until then.
 
-The arrevo configuration plants five faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line in its netlist and its layout script (caught by the power-down row at 73 uA), section 1's balance MIMs left at their old 1 pF size in the top level's netlist and layout script (caught by the model's cutoff agreement at 6.2%), the buffer's p-side tail at a quarter of its width in its netlist and layout script (caught by the SAR droop row at slow_cold and 85 C, 0.456 dB), the sequencer's ready count cut from 44 to 30 (caught by the sequencer's bench with 28 failed checks), and the sequencer applying bw one cycle early, with precharge's rise (caught by the sequencer's bench with 19 failed checks). The wide configuration plants the bank's drivers taking bw un-inverted, in the top level's netlist and layout script, so that bw = 1 keeps the full capacitance (its cutoff row catches it at 0.3616 to 0.6225 MHz), and the same early-bw sequencer, which its precharge lead row catches at -4.3 ns. Each circuit fault stays LVS-clean, so the extracted figure is the one that moves.
+The arrevo configuration plants six faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line in its netlist and its layout script (caught by the power-down row at 73 uA), section 1's balance MIMs left at their old 1 pF size in the top level's netlist and layout script (caught by the model's cutoff agreement at 6.2%), the buffer's p-side tail at a quarter of its width in its netlist and layout script (caught by the SAR droop row at slow_cold and 85 C, 0.456 dB), the sequencer's ready count cut from 44 to 30 (caught by the sequencer's bench with 28 failed checks), the sequencer applying bw one cycle early, with precharge's rise (caught by the sequencer's bench with 19 failed checks), and the sequencer's clear driven by a continuous assignment, which leaves its flip-flops unknown when wake is low from time zero (caught by the reset row with 21 unknown outputs). The wide configuration plants the bank's drivers taking bw un-inverted, in the top level's netlist and layout script, so that bw = 1 keeps the full capacitance (its cutoff row catches it at 0.3616 to 0.6225 MHz), and the same early-bw sequencer, which its precharge lead row catches at -4.3 ns. Each circuit fault stays LVS-clean, so the extracted figure is the one that moves.
 
 `signoff run signoff/macro.toml` passes KLayout's and Magic's DRC, Netgen's LVS and the extraction of the section, the bias block, the buffer and the whole macro, checks the LEF abstract against the layout and a fresh copy of it, and holds the whole extracted macro to the specification's 40 dB of ripple rejection with no mismatch, in both modes, which is the layout's own symmetry. At tt it reads 107.7 and 106.9 dB at bw = 0 (105.7 dB worst, fast_hot at 2.8 MHz) and 100.1 and 98.9 dB at bw = 1 (97.2 dB worst, fast_hot at 2.8 MHz), against a target of 90 dB. Its planted fault, the crossover tapping both B-input lines from outp, is caught by LVS. `signoff run signoff/buffer.toml` passes the buffer's DRC, LVS and extraction and holds each follower's phase margin to at least 60 degrees into 1 pF and into 10 fF. `signoff run signoff/bias.toml` passes the bias block's DRC, LVS and extraction and holds every output line to within 2% of its final value at most 1.5 us after en rises. `signoff run signoff/section.toml` holds one section alone as a lossy integrator, driving the buffer as section 2 does, to its share of the cutoff window (0.2957 to 0.5080 MHz against 0.2751 to 0.511 MHz, extracted, 0.6% inside the fast end) and catches a planted layout fault (one fixed outn unit joined to an outp line) by LVS.
 
@@ -106,7 +106,7 @@ Two commands do all the set-up and work:
 
 ```
 make function    # builds the sequencer and the macro's GDS, and runs the whole extracted filter, woken by the sequencer, at the typical corner
-make test        # measurement-script and symbol tests (pytest) and the sequencer's Icarus testbench
+make test        # measurement-script and symbol tests (pytest) and the sequencer's Icarus testbenches
 ```
 
 `make all` builds the sequencer for d_cosim, the GDS of the section, the bias block, the buffer and the whole macro (`build/gds/`), and the macro's LEF abstract (`build/lef/`). `make lef` copies a fresh LEF abstract over the committed one. `make flow` runs the stock OpenROAD flow on the sequencer. `make model-sweep` runs the model bench at each corner in both bandwidths and the model's ripple sweep from 10 kHz to 10 MHz, and writes `doc/model_sweep.md` and its plot. `make datasheet-plots` reruns the benches behind the datasheet's curves and redraws them. `make sar-sweep` runs the SAR testbench at 2, 4, 8 and 16 MS/s at tt in both bandwidths and writes `doc/sar_droop.md`. `make offset` writes the output offset over 20 mismatch seeds in both bandwidths to `doc/offset.md`, and `make linearity` the SFDR and gain against the tone's amplitude at three corners to `doc/linearity.md`; their configuration is benches/datasheet.toml, which CI does not run. `make signoff` runs `signoff run signoff/arrevo.toml`, every row at every corner. CI runs `signoff run` on every configuration in `signoff/` (arrevo, bias, buffer, crossings, macro, section and wide).
@@ -119,7 +119,7 @@ make test        # measurement-script and symbol tests (pytest) and the sequence
 | benches/ | ngspice testbenches, one for each row of the specification |
 | layout/ | layout scripts of the section, the bias block, the buffer and the top level, their device drawing functions and the picture script |
 | lef/, xschem/ | the macro's LEF abstract with its Magic script, and its xschem symbol |
-| rtl/, tb/ | wake-up sequencer, its d_cosim wrapper and its Icarus testbenches (alone, and around the filter model) |
+| rtl/, tb/ | wake-up sequencer, its d_cosim wrapper and its Icarus testbenches (alone, from time zero, and around the filter model) |
 | model/ | real-number SystemVerilog model of the filter, its bench against the transistors, its ripple sweep and their fit and simulation helpers |
 | flow/ | stock OpenROAD flow script for the sequencer on sky130hd |
 | tools/, tests/ | measurement scripts and their tests; tests/faults/ holds the planted faults |

@@ -34,7 +34,7 @@ The sequencer sits in the chip's logic domain (sky130_fd_sc_hd, 1.8 V) and drive
 | Sequencer pin | Direction | Description |
 |---|---|---|
 | clk | input | 8 MHz chip clock. It must run from a rising wake until ready, and from any change of wide until ready. It may stop at any other time. |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low. rst_n or wake low holds every flip-flop clear on the level, from time zero in RTL simulation too. |
 | wake | input | 1 wakes the filter. A low wake puts it to sleep at once, with or without a clock. |
 | wide | input | 1 requests the 2 Mb/s bandwidth. Asynchronous, synchronised like wake. |
 | bias_en | output | to en |
@@ -109,8 +109,8 @@ Every figure below is the worst over the sign-off corners, which are tt (1.8 V, 
 | SAR droop, 400 kHz tone sampled at 16 MS/s, every corner and slow_cold at 85 C (own row) | at most 0.2 dB | 0.111 dB | slow_cold, 85 C | extracted macro |
 | Model cutoff against the transistors' | at most 5% | 0.24% | slow_cold | model against the extracted macro |
 | Model's sawtooth rejection less the transistors' worst seed, 200 kHz and 2.8 MHz (own row) | at most 1 dB | -0.63 dB | slow_cold, 2.8 MHz | model against the extracted macro |
-| Sequencer bench around the model, failed checks | 0 | 0 | | RTL in Icarus |
-| Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| Sequencer benches around the model and from time zero, failed checks | 0 | 0 | | RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus, around the model and from time zero with eight ways of starting the inputs |
 | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 5.63 ns | slow | routed sequencer, stock OpenROAD flow |
 | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.156 ns | fast | routed sequencer, stock OpenROAD flow |
 | Sequencer routing and antenna violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |
