@@ -45,7 +45,7 @@ A SAR ADC connects its sampling capacitor to each output for the track phase and
 
 ## Results
 
-The [datasheet](doc/datasheet.md) gives every row with its corner and source, the main curves and the model's parameters. The figures below come from a clean clone's CI at commit 3b4490e (signoff 1.6c, 2026-12-24), in which every configuration ended SIGNOFF PASS. Every bench on arrevo_filter simulates the whole extracted macro (Magic, capacitance only, flat), buffer included, and the benches' kit inverters are the kit's extracted layout. The stability bench opens the loop at the sense ports, which the flat macro joins to the outputs, so it runs arrevo_filter_core from the schematic with the section, bias block and buffer extracted and leaves out the top level's own wiring (about 100 fF on each integrating node).
+The [datasheet](doc/datasheet.md) gives every row with its corner and source, the main curves and the model's parameters. The figures below come from a clean clone's CI at commit 3b4490e (signoff 1.6c, 2026-12-24), in which every configuration ended SIGNOFF PASS. A clean clone's CI at 042f8fd, after the sequencer's clear changed, again passed every configuration and read every row's worst figure the same. The sequencer benches from time zero and the sixth planted fault below come from that run. Every bench on arrevo_filter simulates the whole extracted macro (Magic, capacitance only, flat), buffer included, and the benches' kit inverters are the kit's extracted layout. The stability bench opens the loop at the sense ports, which the flat macro joins to the outputs, so it runs arrevo_filter_core from the schematic with the section, bias block and buffer extracted and leaves out the top level's own wiring (about 100 fF on each integrating node).
 
 `signoff run signoff/arrevo.toml` holds the specification at bw = 0. Its mismatch rows use 10 (ripple) and 5 (SFDR) fixed-seed samples at each corner and ripple frequency. `signoff run signoff/wide.toml` holds the 2 Mb/s mode at bw = 1 to the project's own limits, which are the specification's with the bandwidth doubled: the cutoff window becomes 0.70 to 1.30 MHz, the noise band 10 kHz to 2 MHz with a limit of 283 uV, the SFDR tone 100 kHz and the SAR tone 800 kHz. Its ripple and SFDR rows use 5 fixed-seed samples at each corner and ripple frequency, for CI time. Its transient benches settle for half as long as at bw = 0, since the filter's time constants halve. Its cutoff row also runs at the five crossings of the crossings configuration on the extracted macro, and its mode change rows at all eight of its corners.
 

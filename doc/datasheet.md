@@ -110,7 +110,7 @@ Every figure below is the worst over the sign-off corners, which are tt (1.8 V, 
 | Model cutoff against the transistors' | at most 5% | 0.24% | slow_cold | model against the extracted macro |
 | Model's sawtooth rejection less the transistors' worst seed, 200 kHz and 2.8 MHz (own row) | at most 1 dB | -0.63 dB | slow_cold, 2.8 MHz | model against the extracted macro |
 | Sequencer benches around the model and from time zero, failed checks | 0 | 0 | | RTL in Icarus |
-| Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus, around the model and from time zero with eight ways of starting the inputs |
+| Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus, around the model and from time zero with eight ways of starting the inputs (the bench from time zero at commit 042f8fd) |
 | Sequencer setup slack, slow and fast corners, 5% derate | at least 0 ns | 5.63 ns | slow | routed sequencer, stock OpenROAD flow |
 | Sequencer hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.156 ns | fast | routed sequencer, stock OpenROAD flow |
 | Sequencer routing and antenna violations | 0 | 0 | | routed sequencer, stock OpenROAD flow |

@@ -20,7 +20,7 @@ Each entry is a failure met while building Arrevo, with its cause and the fix.
 
 **Icarus flagged known outputs as unknown.** `$isunknown` on a concatenation returned 1 for known bits in Icarus 13. The testbench uses the reduction-XOR test `(^{...}) === 1'bx` instead.
 
-**A reset with wake low from time zero left the outputs unknown.** Every flip-flop clears on the falling edge of clear_n (rst_n and wake), and clear_n was a continuous assignment. A testbench that declares wake low (`logic wake = 1'b0;`) holds clear_n low from time zero with no edge, and a later pulse on rst_n can't make it fall again, so the flip-flops kept their X. bias_en was unknown in reset, and with the clock gated until the first wake, precharge, ready and bw stayed unknown and ready never rose. The kit's flip-flops clear on the level, so the gate netlist was not affected. clear_n is now driven by always_comb, which runs once at time zero after every always block is waiting, so the flip-flops see it fall from X. A second testbench starts eight sequencers with their inputs set in their declarations, held low from time zero, left unknown until the reset, or set by an initial block, with the clock gated or running, and counts every output that is unknown from 1 ns after the reset. Under the old assignment it counts 21 unknown outputs and 30 failed checks.
+**A reset with wake low from time zero left the outputs unknown.** Every flip-flop clears on the falling edge of clear_n (rst_n and wake), and clear_n was a continuous assignment. A testbench that declares wake low (`logic wake = 1'b0;`) holds clear_n low from time zero with no edge, and a later pulse on rst_n can't make it fall again, so the flip-flops kept their X. bias_en was unknown in reset, and with the clock gated until the first wake, precharge, ready and bw stayed unknown and ready never rose. The kit's flip-flops clear on the level, so the gate netlist was not affected. clear_n is now driven by always_comb, which runs once at time zero after every always block is waiting, so the flip-flops see it fall from X. A second testbench starts eight sequencers with their inputs set in their declarations, held low from time zero, left unknown until the reset, or set by an initial block, with the clock gated or running, and counts every output that is unknown from 1 ns after the reset. Under the old assignment it counts 21 unknown outputs and 30 failed checks, and that assignment is now a planted fault, which the reset row caught with 21 in the CI run at 042f8fd.
 
 **bias_en never rose in the first co-simulation.** d_cosim maps the first port of a bracket to the vector's MSB, and the ports were listed clock first. They are now listed in the wrapper's concatenation order, wake first.
 
