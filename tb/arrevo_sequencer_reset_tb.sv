@@ -1,21 +1,31 @@
 // Sequencer from time zero, with its inputs started in the ways that chip testbenches start them
 `timescale 1ns / 1ps
 
+package sequencer_start_pkg;
+  typedef enum int {
+    Declared,  // set in their declarations, rst_n pulsed after time zero
+    ResetFromZero,  // rst_n low from its declaration, released after time zero
+    WakeOnly,  // wake low from its declaration, rst_n never asserted
+    Undriven,  // unknown until rst_n falls after time zero
+    InitialBlock  // assigned by an initial block at time zero, rst_n low
+  } start_t;
+endpackage
+
 // One sequencer, its inputs, its own clock and its checks. Every case follows the same schedule:
 // reset from 1 to 101 ns (or none), wake at 1 us with the clock started then or running from time
 // zero, ready, and sleep again with the clock stopped.
-module sequencer_start_case #(
-    parameter int Start = 0,
+module sequencer_start_case
+  import sequencer_start_pkg::*;
+#(
+    parameter start_t Start = Declared,
     parameter bit WideStart = 1'b0,
     parameter bit ClockAtZero = 1'b0
+) (
+    output int passed,
+    output int failed,
+    output int unknown_outputs,
+    output bit done
 );
-
-  // Start
-  localparam int Declared = 0;  // set in their declarations, rst_n pulsed after time zero
-  localparam int ResetFromZero = 1;  // rst_n low from its declaration, released after time zero
-  localparam int WakeOnly = 2;  // wake low from its declaration, rst_n never asserted
-  localparam int Undriven = 3;  // unknown until rst_n falls after time zero
-  localparam int InitialBlock = 4;  // assigned by an initial block at time zero, rst_n low
 
   localparam real Period = 125.0;
   localparam real ResetStart = 1.0;
@@ -36,12 +46,10 @@ module sequencer_start_case #(
   logic ready;
   logic bw;
 
-  int passed = 0;
-  int failed = 0;
-  int unknown_outputs = 0;
   bit [3:0] seen_unknown = '0;
   bit armed = 1'b0;
-  bit done = 1'b0;
+
+  initial {passed, failed, unknown_outputs, done} = '0;
 
   arrevo_sequencer dut (
       .clk      (clk),
@@ -152,40 +160,58 @@ module sequencer_start_case #(
 endmodule
 
 module arrevo_sequencer_reset_tb;
+  import sequencer_start_pkg::*;
 
-  sequencer_start_case #(.Start(0)) declared ();
-  sequencer_start_case #(.Start(0), .WideStart(1'b1)) declared_wide ();
-  sequencer_start_case #(.Start(0), .ClockAtZero(1'b1)) declared_clock_running ();
-  sequencer_start_case #(.Start(1)) reset_from_zero ();
-  sequencer_start_case #(.Start(2)) wake_only ();
-  sequencer_start_case #(.Start(2), .WideStart(1'b1)) wake_only_wide ();
-  sequencer_start_case #(.Start(3)) undriven ();
-  sequencer_start_case #(.Start(4)) initial_block ();
+  localparam int Cases = 8;
+
+  int passed[Cases];
+  int failed[Cases];
+  int unknown_outputs[Cases];
+  bit done[Cases];
+
+  sequencer_start_case #(.Start(Declared)) declared (
+      passed[0], failed[0], unknown_outputs[0], done[0]
+  );
+  sequencer_start_case #(.Start(Declared), .WideStart(1'b1)) declared_wide (
+      passed[1], failed[1], unknown_outputs[1], done[1]
+  );
+  sequencer_start_case #(.Start(Declared), .ClockAtZero(1'b1)) declared_clock_running (
+      passed[2], failed[2], unknown_outputs[2], done[2]
+  );
+  sequencer_start_case #(.Start(ResetFromZero)) reset_from_zero (
+      passed[3], failed[3], unknown_outputs[3], done[3]
+  );
+  sequencer_start_case #(.Start(WakeOnly)) wake_only (
+      passed[4], failed[4], unknown_outputs[4], done[4]
+  );
+  sequencer_start_case #(.Start(WakeOnly), .WideStart(1'b1)) wake_only_wide (
+      passed[5], failed[5], unknown_outputs[5], done[5]
+  );
+  sequencer_start_case #(.Start(Undriven)) undriven (
+      passed[6], failed[6], unknown_outputs[6], done[6]
+  );
+  sequencer_start_case #(.Start(InitialBlock)) initial_block (
+      passed[7], failed[7], unknown_outputs[7], done[7]
+  );
 
   initial begin
-    int passed;
-    int failed;
-    int unknown_outputs;
+    int passed_total;
+    int failed_total;
+    int unknown_total;
 
     $timeformat(-9, 1, " ns", 0);
-    wait (declared.done && declared_wide.done && declared_clock_running.done &&
-          reset_from_zero.done && wake_only.done && wake_only_wide.done && undriven.done &&
-          initial_block.done);
+    for (int index = 0; index < Cases; index++) wait (done[index]);
 
-    passed = declared.passed + declared_wide.passed + declared_clock_running.passed +
-        reset_from_zero.passed + wake_only.passed + wake_only_wide.passed + undriven.passed +
-        initial_block.passed;
-    failed = declared.failed + declared_wide.failed + declared_clock_running.failed +
-        reset_from_zero.failed + wake_only.failed + wake_only_wide.failed + undriven.failed +
-        initial_block.failed;
-    unknown_outputs = declared.unknown_outputs + declared_wide.unknown_outputs +
-        declared_clock_running.unknown_outputs + reset_from_zero.unknown_outputs +
-        wake_only.unknown_outputs + wake_only_wide.unknown_outputs + undriven.unknown_outputs +
-        initial_block.unknown_outputs;
+    {passed_total, failed_total, unknown_total} = '0;
+    for (int index = 0; index < Cases; index++) begin
+      passed_total += passed[index];
+      failed_total += failed[index];
+      unknown_total += unknown_outputs[index];
+    end
 
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $display("failures = %0d", failed);
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("unknown_outputs = %0d", unknown_total);
+    $display("failures = %0d", failed_total);
+    $display("%0d passed, %0d failed", passed_total, failed_total);
     $finish(0);
   end
 
