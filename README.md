@@ -76,7 +76,7 @@ The [datasheet](doc/datasheet.md) gives every row with its corner and source, th
 
 Against the macro before the sleep and mode changes (commit 2f47c78), power-down fell from 20.3 to 1.95 nA at fast_hot and from 63.4 to 1.92 nA at the worst process, because precharge is now low in sleep and its switches no longer leak there. Their wider NMOS devices and the new equaliser add capacitance to each node: the cutoff fell by about 0.4% (3.3% and 4.2% inside the window's ends, 3.8% and 3.8% before), SFDR fell from 63.9 to 61.2 dB at bw = 0 (between those runs the supply sawtooth also became a repeating PWL, which read the same SFDR in the one run compared; the cause was not isolated further), ripple rejection rose from 64.6 to 66.4 dB, and the model's cutoff error stayed at 0.24%. At each wake the precharge now pulls the four integrating nodes from where they floated in sleep (near vdd hot, 0.4 to 0.6 V cold) to vcm through the vcm pin, which steps by up to +683 mV (fast_hot, 85 C) or -429 mV (slow_cold, -40 C) through the benches' 1 kOhm source and is back within 1 mV about 0.5 us later, well before the release at 3.25 us. At bw = 1 the CMFB loop crosses over at about 1.6 MHz and keeps 57.0 degrees at fast_hot, which meets the 45 degree row but misses the plan's 60 degree target (signoff/pending says so). In power-down the buffer's outputs are not held and drift up towards vdd. They return to vcm about 1 us after en rises, before precharge is released, so the pins carry no valid level until then.
 
-The arrevo configuration plants six faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line in its netlist and its layout script (caught by the power-down row at 73 uA), section 1's balance MIMs left at their old 1 pF size in the top level's netlist and layout script (caught by the model's cutoff agreement at 6.2%), the buffer's p-side tail at a quarter of its width in its netlist and layout script (caught by the SAR droop row at slow_cold and 85 C, 0.456 dB), the sequencer's ready count cut from 44 to 30 (caught by the sequencer's bench with 28 failed checks), the sequencer applying bw one cycle early, with precharge's rise (caught by the sequencer's bench with 19 failed checks), and the sequencer's clear driven by a continuous assignment, which leaves its flip-flops unknown when wake is low from time zero (caught by the reset row with 21 unknown outputs). The wide configuration plants the bank's drivers taking bw un-inverted, in the top level's netlist and layout script, so that bw = 1 keeps the full capacitance (its cutoff row catches it at 0.3616 to 0.6225 MHz), and the same early-bw sequencer, which its precharge lead row catches at -4.3 ns. Each circuit fault stays LVS-clean, so the extracted figure is the one that moves.
+The arrevo configuration plants six faults, each a patch applied to a copy: the bias block's PMOS power-down clamp joined to the NMOS gate line in its netlist and its layout script (caught by the power-down row at 73 uA), section 1's balance MIMs left at their old 1 pF size in the top level's netlist and layout script (caught by the model's cutoff agreement at 6.2%), the buffer's p-side tail at a quarter of its width in its netlist and layout script (caught by the SAR droop row at slow_cold and 85 C, 0.456 dB), the sequencer's ready count cut from 44 to 30 (caught by the sequencer's benches with 36 failed checks, 28 around the model and 8 from time zero, in the CI run at 5077c3b), the sequencer applying bw one cycle early, with precharge's rise (caught by the sequencer's bench with 19 failed checks), and the sequencer's clear driven by a continuous assignment, which leaves its flip-flops unknown when wake is low from time zero (caught by the reset row with 21 unknown outputs). The wide configuration plants the bank's drivers taking bw un-inverted, in the top level's netlist and layout script, so that bw = 1 keeps the full capacitance (its cutoff row catches it at 0.3616 to 0.6225 MHz), and the same early-bw sequencer, which its precharge lead row catches at -4.3 ns. Each circuit fault stays LVS-clean, so the extracted figure is the one that moves.
 
 `signoff run signoff/macro.toml` passes KLayout's and Magic's DRC, Netgen's LVS and the extraction of the section, the bias block, the buffer and the whole macro, checks the LEF abstract against the layout and a fresh copy of it, and holds the whole extracted macro to the specification's 40 dB of ripple rejection with no mismatch, in both modes, which is the layout's own symmetry. At tt it reads 107.7 and 106.9 dB at bw = 0 (105.7 dB worst, fast_hot at 2.8 MHz) and 100.1 and 98.9 dB at bw = 1 (97.2 dB worst, fast_hot at 2.8 MHz), against a target of 90 dB. Its planted fault, the crossover tapping both B-input lines from outp, is caught by LVS. `signoff run signoff/buffer.toml` passes the buffer's DRC, LVS and extraction and holds each follower's phase margin to at least 60 degrees into 1 pF and into 10 fF. `signoff run signoff/bias.toml` passes the bias block's DRC, LVS and extraction and holds every output line to within 2% of its final value at most 1.5 us after en rises. `signoff run signoff/section.toml` holds one section alone as a lossy integrator, driving the buffer as section 2 does, to its share of the cutoff window (0.2957 to 0.5080 MHz against 0.2751 to 0.511 MHz, extracted, 0.6% inside the fast end) and catches a planted layout fault (one fixed outn unit joined to an outp line) by LVS.
 
