@@ -219,6 +219,10 @@ amplitude, and a SAR ADC's sampling capacitor on the outputs.
      - moderate
      - The section was redrawn with the bandwidth bank in a shorter middle tier, 314.3 x 387.5 um (0.122 mm2), and the macro is 656.7 x 506.4 um (0.333 mm2). The 0.10 mm2 section needs a new floorplan of its lower rows, which is not done (signoff/pending).
      - the macro's size in the README
+   * - fast_hot, 85 C, with fixed-seed mismatch, woken by the sequencer: some samples put the pins' common mode at ready more than 10 mV from vcm, statically
+     - serious
+     - Not fixed. The datasheet states it.
+     - nothing; the wake rows run without mismatch
 
 Plan for the output buffer
 --------------------------

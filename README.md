@@ -39,7 +39,7 @@ Positions are the left or lower edge of each 0.6 um pin, from the macro's lower-
 
 ## ADC interface
 
-A SAR ADC connects its sampling capacitor to each output for the track phase and returns it to its own common mode for the conversion, so every sample takes a charge from the output. Driven straight from section 2, that load cost 0.5, 1.1, 2.1 and 3.9 dB of a 400 kHz tone at 2, 4, 8 and 16 MS/s at tt, and moved the slow end of the cutoff out of the window at 8 MS/s. arrevo_buffer therefore sits between section 2's nodes and the pins. Each side is a single-stage OTA with an NMOS input, its output tied to its inverting gate. The input devices and the mirror devices are stacked pairs on one gate, so the devices that set the currents see nearly the same drain voltage on both branches, and the followers' offset, which is a common-mode error at the pins, stays within 4 mV over the corners. The tails mirror section 2's NMOS bias line, so the buffer draws about 80 uA when enabled and is off in power-down, when that line is clamped. A 0.25 pF MIM on each output keeps the loop stable while the ADC's capacitor is switched away. Section 1's outputs carry a 0.1 pF MIM a side, which balances the buffer's inputs and their wiring on section 2.
+A SAR ADC connects its sampling capacitor to each output for the track phase and returns it to its own common mode for the conversion, so every sample takes a charge from the output. Driven straight from section 2, that load cost 0.5, 1.1, 2.1 and 3.9 dB of a 400 kHz tone at 2, 4, 8 and 16 MS/s at tt, and moved the slow end of the cutoff out of the window at 8 MS/s. arrevo_buffer therefore sits between section 2's nodes and the pins. Each side is a single-stage OTA with an NMOS input, its output tied to its inverting gate. The input devices and the mirror devices are stacked pairs on one gate, so the devices that set the currents see nearly the same drain voltage on both branches, and the followers' offset, which is a common-mode error at the pins, stays within 4 mV over the corners without mismatch. The tails mirror section 2's NMOS bias line, so the buffer draws about 80 uA when enabled and is off in power-down, when that line is clamped. A 0.25 pF MIM on each output keeps the loop stable while the ADC's capacitor is switched away. Section 1's outputs carry a 0.1 pF MIM a side, which balances the buffer's inputs and their wiring on section 2.
 
 `benches/sar.sp` places a SAR front end of kit switches and 1 pF MIMs on the pins, clocked at 16 MS/s through kit inverters, and `tools/sar.py` fits the 400 kHz tone to the capacitor voltage at the end of each track phase. The droop is the static 1 pF's ac gain less the sampled gain. [doc/sar_droop.md](doc/sar_droop.md) gives it against the sample rate from `make sar-sweep`.
 

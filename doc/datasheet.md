@@ -68,7 +68,7 @@ The pins are driven by arrevo_buffer, a unity-gain follower on each side, so a S
 | Figure | Value | Conditions | Source |
 |---|---|---|---|
 | Load characterised | 1 pF per side, track for half of each period, up to 16 MS/s | | |
-| Output common mode | vcm within 4.71 mV at ready | fast_hot, 85 C | extracted macro, row wake_common_mode |
+| Output common mode | vcm within 4.71 mV at ready | fast_hot, 85 C, no mismatch | extracted macro, row wake_common_mode |
 | Differential output offset, 20 mismatch seeds | 2.98 mV rms, -5.70 mV worst (seed 13), both modes | tt | extracted macro, `make offset` at commit 942ed90 |
 | Output common mode with mismatch, 20 seeds, operating point | 3.82 mV rms, 6.12 mV worst (seed 8) | tt | extracted macro, `make offset` at commit 942ed90 |
 | Buffer's own common-mode error | -3.8 to +3.6 mV | slow_cold to fast_hot, buffer alone | schematic, operating point |
@@ -87,7 +87,7 @@ The droop is the gain into a static 1 pF less the gain of the tone sampled at th
 
 The third line is what direct drive cost on the macro before the buffer (commit 415bf18 with the SAR testbench added, extracted). There the ADC's mean load of fs Cs (8 uS at 8 MS/s) sat beside a Gm of about 12.7 uS, so section 2 lost Q and the slow end of the cutoff moved out of the window at 8 MS/s (0.298 MHz at slow_cold and 85 C).
 
-The output offset over mismatch ([the table](offset.md), `make offset`: whole extracted macro, inputs at vcm through 5 kOhm, 20 fixed seeds at tt, operating point checked against a transient on two seeds) is 2.98 mV rms with a mean of -0.43 mV and -5.70 mV at worst, the same in both bandwidths to within 0.001 mV. It was taken at commit 942ed90, before the precharge switches were widened. They are off at this operating point, and the offset has not been run again since. The plan's 2 mV rms target is not met. The pins' common mode with mismatch spreads 3.82 mV rms at tt, which the wake row, run without mismatch, does not include.
+The output offset over mismatch ([the table](offset.md), `make offset`: whole extracted macro, inputs at vcm through 5 kOhm, 20 fixed seeds at tt, operating point checked against a transient on two seeds) is 2.98 mV rms with a mean of -0.43 mV and -5.70 mV at worst, the same in both bandwidths to within 0.001 mV. It was taken at commit 942ed90, before the precharge switches were widened. They are off at this operating point, and the offset has not been run again since. The plan's 2 mV rms target is not met. The pins' common mode with mismatch spreads 3.82 mV rms at tt, and with mismatch some samples at fast_hot and 85 C put it more than 10 mV from vcm at ready, which the wake rows, run without mismatch, do not bound.
 
 ## Performance
 
@@ -230,4 +230,4 @@ The model bench (`model/model_bench.py`, the command bench model of the arrevo c
 
 ## Limits of this release
 
-Nothing in the specification is left unmet or unbuilt. The CMFB phase margin is taken without the top level's own wiring, because its bench must open the loop inside the macro. The macro is 0.333 mm2, over its 0.30 mm2 target, and each section 0.122 mm2 against 0.10 mm2. At bw = 1 the CMFB phase margin is 57.0 deg at fast_hot, under the 60 deg design target, though over the 45 deg limit. The differential output offset is 2.98 mV rms over 20 seeds at tt, against the plan's 2 mV target, and the pins' common mode with mismatch (3.82 mV rms, 6.12 mV worst at tt) is not part of the wake rows, so with the 4.71 mV that fast_hot reads without mismatch a chip could come near the 10 mV limit. At each wake the precharge pulls the integrating nodes from where they floated in sleep to vcm through the vcm pin, about 61 pC at 85 C: the pin steps by up to 683 mV through the benches' 1 kOhm source and is back within 1 mV in about 0.5 us, so other users of that reference see the step. In power-down the buffered pins drift up towards vdd and return to vcm about 1 us after en rises, before precharge is released. The sequencer's leakage comes from Liberty at 100 C, not from a simulation at 85 C. Linearity against amplitude ([the table](linearity.md), `make linearity` at commit 942ed90, before the precharge switches were widened, bw = 0, flat supply): SFDR falls to 40 dB at 0.94 to 0.99 Vpp and the gain 1 dB under its small-signal value at 1.30 to 1.66 Vpp differential over tt, slow_cold and fast_hot, which give 66.9 to 67.4 dB and 69.1 to 70.7 dB of dynamic range against the output noise. At slow_cold SFDR dips to 40.8 dB at 0.8 Vpp before it recovers, and the SFDR row at 200 mVpp with ripple fell from 63.9 to 61.2 dB between the CI runs at commits bd8e9bd and 3b4490e, so the linearity table is not yet taken on this release's macro. Between those runs the precharge switches changed and the supply sawtooth became a repeating PWL, which read the same SFDR in the one run compared (tt, 2.8 MHz, no mismatch); the cause was not isolated further.
+Nothing in the specification is left unmet or unbuilt. The CMFB phase margin is taken without the top level's own wiring, because its bench must open the loop inside the macro. The macro is 0.333 mm2, over its 0.30 mm2 target, and each section 0.122 mm2 against 0.10 mm2. At bw = 1 the CMFB phase margin is 57.0 deg at fast_hot, under the 60 deg design target, though over the 45 deg limit. The differential output offset is 2.98 mV rms over 20 seeds at tt, against the plan's 2 mV target. With mismatch, some samples of the whole extracted macro, woken by its sequencer at fast_hot and 85 C, put the pins' common mode at ready more than 10 mV from vcm, and so did a sample at slow_cold and -40 C. It is a static error of the buffer and the CMFB loop, not settling. The wake rows, which run without mismatch, do not bound it. At each wake the precharge pulls the integrating nodes from where they floated in sleep to vcm through the vcm pin, about 61 pC at 85 C: the pin steps by up to 683 mV through the benches' 1 kOhm source and is back within 1 mV in about 0.5 us, so other users of that reference see the step. In power-down the buffered pins drift up towards vdd and return to vcm about 1 us after en rises, before precharge is released. The sequencer's leakage comes from Liberty at 100 C, not from a simulation at 85 C. Linearity against amplitude ([the table](linearity.md), `make linearity` at commit 942ed90, before the precharge switches were widened, bw = 0, flat supply): SFDR falls to 40 dB at 0.94 to 0.99 Vpp and the gain 1 dB under its small-signal value at 1.30 to 1.66 Vpp differential over tt, slow_cold and fast_hot, which give 66.9 to 67.4 dB and 69.1 to 70.7 dB of dynamic range against the output noise. At slow_cold SFDR dips to 40.8 dB at 0.8 Vpp before it recovers, and the SFDR row at 200 mVpp with ripple fell from 63.9 to 61.2 dB between the CI runs at commits bd8e9bd and 3b4490e, so the linearity table is not yet taken on this release's macro. Between those runs the precharge switches changed and the supply sawtooth became a repeating PWL, which read the same SFDR in the one run compared (tt, 2.8 MHz, no mismatch); the cause was not isolated further.
