@@ -222,7 +222,7 @@ amplitude, and a SAR ADC's sampling capacitor on the outputs.
    * - fast_hot, 85 C, with fixed-seed mismatch, woken by the sequencer: some samples put the pins' common mode at ready more than 10 mV from vcm, statically
      - serious
      - Not fixed. The datasheet states it.
-     - nothing; the wake rows run without mismatch
+     - signoff/pending only; the wake rows run without mismatch
 
 Plan for the output buffer
 --------------------------
